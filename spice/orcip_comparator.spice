@@ -1,0 +1,3 @@
+* orcip_comparator
+.subckt orcip_comparator VDD VSS IB INP INN OUT
+.ends orcip_comparator
