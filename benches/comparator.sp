@@ -1,15 +1,38 @@
-comparator bench placeholder
+Orcip comparator: delay on a 1 V/us ramp, offset, supply current
 xdut vdd 0 ib inp inn out orcip_comparator
 vdd vdd 0 {vdd}
 iib vdd ib 1u
 rib ib 0 1g
-vinp inp 0 0.5
-vinn inn 0 0.4
-rout out 0 1meg
+
+* VTH through its 1 kOhm
+vth thsrc 0 {0.5 + 0}
+rth thsrc inp 1k
+
+* integrator output falling at 1 V/us through the OTA's output resistance
+vramp rsrc 0 pwl(0 0.6 50n 0.6 250n 0.4)
+rramp rsrc inn 1k
+
+* next stage: the one-shot's input gate
+xload lb out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xloadp lb out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+.save v(out) v(inn) v(inp) v(vdd) i(vdd)
 .control
-op
-print v(out)
-let x = v(out)
-print x
+tran 0.1n 300n
+meas tran tcross when v(inn)=0.5 fall=1
+let half = v(vdd)[0] / 2
+meas tran tout when v(out)=$&half rise=1
+let delay_ns = (tout - tcross) * 1e9
+meas tran vtrip find v(inn) at=$&tout
+meas tran iavg avg i(vdd) from=10n to=40n
+let trip_mv = (vtrip - 0.5) * 1e3
+let idd_ua = -iavg * 1e6
+if delay_ns > 0
+  print delay_ns
+  print idd_ua
+  print trip_mv
+else
+  echo Error: the comparator did not switch
+end
 .endc
 .end

@@ -1,3 +1,165 @@
-* orcip_packet
+* orcip_packet: 2 pF reference packet with a 4-bit trim array
+
+* plain inverter
+.subckt packet_inv in out vdd vss
+xp out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 2x n for mid-rail switching
+xn out in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small logic
+.ends packet_inv
+
+* inverter that drives a switch gate of about 50 fF
+.subckt packet_drv in out vdd vss
+xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ ~0.3 ns into 50 fF
+xn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ ~0.3 ns into 50 fF
+.ends packet_drv
+
+* long-channel inverter behind a slow ramp
+.subckt packet_slowinv in out vdd vss
+xp out in vdd vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 $ long L keeps the crowbar near 5 uA
+xn out in vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 $ long L keeps the crowbar near 5 uA
+.ends packet_slowinv
+
+.subckt packet_nand2 a b out vdd vss
+xpa out a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small logic
+xpb out b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small logic
+xna out a mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 2x for the series pair
+xnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 2x for the series pair
+.ends packet_nand2
+
+.subckt packet_nor2 a b out vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 2x for the series pair
+xpb out b mid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 2x for the series pair
+xna out a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small logic
+xnb out b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small logic
+.ends packet_nor2
+
+* Output falls at the mirrored 4 uA into ~12 fF, rises at full strength.
+.subckt packet_starve in out nb vdd vss
+xp out in vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ fast rise
+xn out in mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch above the current leg
+xs mid nb vss vss sg13_lv_nmos w=4u l=1u ng=4 $ 4 uA from the 1 uA diode
+xc out vss cap_cmim w=2u l=2u $ ~6 fF: about 1.5 ns to the next threshold
+.ends packet_starve
+
+* Delayed copy of IN, about 2 ns on each edge: the second ramp sees the other edge.
+.subckt packet_delay in out nb vdd vss
+xs1 in n1 nb vdd vss packet_starve
+xi1 n1 n2 vdd vss packet_slowinv
+xi2 n2 n3 vdd vss packet_inv
+xs2 n3 n4 nb vdd vss packet_starve
+xi3 n4 n5 vdd vss packet_slowinv
+xi4 n5 out vdd vss packet_inv
+.ends packet_delay
+
 .subckt orcip_packet VDD VSS IB FIRE VREF VRST SUM TRIM0 TRIM1 TRIM2 TRIM3
+
+* bias
+xmb IB IB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ diode for the 1 uA into IB
+
+* FIRE buffer and two delays
+xif1 FIRE firen VDD VSS packet_inv
+xif2 firen x VDD VSS packet_inv
+xd1 x y IB VDD VSS packet_delay
+xd2 y z IB VDD VSS packet_delay
+
+* top plate on VRST while x and y are both low
+xg1 x y onrstn VDD VSS packet_nor2
+xg2 onrstn onrstb VDD VSS packet_drv
+xg3 onrstb onrst VDD VSS packet_drv
+
+* top plate on SUM while x and y are both high
+xg4 x y onsumn VDD VSS packet_nand2
+xg5 onsumn onsum VDD VSS packet_drv
+xg6 onsum onsumb VDD VSS packet_drv
+
+* TOP at 0.55 V: wide NMOS, PMOS wells on VRST to lose the body effect
+xsrn TOP onrst VRST VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ rest switch ~200 Ohm at tt
+xsrp TOP onrstb VRST VRST sg13_lv_pmos w=20u l=0.13u ng=8 $ helps at ss, cancels injection
+xssn TOP onsum SUM VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ SUM switch ~400 Ohm at tt
+xssp TOP onsumb SUM VRST sg13_lv_pmos w=10u l=0.13u ng=4 $ helps at ss, cancels injection
+
+* bottom-plate phase, buffered
+xib1 z bn VDD VSS packet_inv
+xib2 bn b VDD VSS packet_drv
+
+* base group, 42 units, always selected
+xpd0 bot0 b VREF VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ recharge ~350 Ohm
+xnd0 bot0 b VSS VSS sg13_lv_nmos w=0.7u l=1u ng=1 $ slow fall: ~4.5 kOhm, 20 ns edge
+
+* trim groups: NAND of b and TRIMk between VREF and VSS, fall device scaled to the group
+xpd1 bot1 b VREF VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ recharge, 1 unit
+xph1 bot1 TRIM0 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds an unselected group
+xnd1 bot1 b t1 VSS sg13_lv_nmos w=0.15u l=9u ng=1 $ slow fall, 1 unit
+xnt1 t1 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select, small against the fall device
+xpd2 bot2 b VREF VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ recharge, 2 units
+xph2 bot2 TRIM1 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds an unselected group
+xnd2 bot2 b t2 VSS sg13_lv_nmos w=0.15u l=4.5u ng=1 $ slow fall, 2 units
+xnt2 t2 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select, small against the fall device
+xpd3 bot3 b VREF VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 $ recharge, 4 units
+xph3 bot3 TRIM2 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds an unselected group
+xnd3 bot3 b t3 VSS sg13_lv_nmos w=0.15u l=2.25u ng=1 $ slow fall, 4 units
+xnt3 t3 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select, small against the fall device
+xpd4 bot4 b VREF VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ recharge, 8 units
+xph4 bot4 TRIM3 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds an unselected group
+xnd4 bot4 b t4 VSS sg13_lv_nmos w=0.15u l=1.12u ng=1 $ slow fall, 8 units
+xnt4 t4 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select, small against the fall device
+
+* reference units, 40.0 fF each, one instance a unit for matching
+xc0_01 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_02 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_03 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_04 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_05 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_06 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_07 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_08 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_09 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_10 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_11 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_12 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_13 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_14 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_15 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_16 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_17 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_18 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_19 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_20 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_21 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_22 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_23 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_24 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_25 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_26 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_27 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_28 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_29 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_30 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_31 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_32 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_33 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_34 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_35 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_36 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_37 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_38 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_39 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_40 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_41 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc0_42 TOP bot0 cap_cmim w=5.11u l=5.11u
+xc1_1 TOP bot1 cap_cmim w=5.11u l=5.11u
+xc2_1 TOP bot2 cap_cmim w=5.11u l=5.11u
+xc2_2 TOP bot2 cap_cmim w=5.11u l=5.11u
+xc3_1 TOP bot3 cap_cmim w=5.11u l=5.11u
+xc3_2 TOP bot3 cap_cmim w=5.11u l=5.11u
+xc3_3 TOP bot3 cap_cmim w=5.11u l=5.11u
+xc3_4 TOP bot3 cap_cmim w=5.11u l=5.11u
+xc4_1 TOP bot4 cap_cmim w=5.11u l=5.11u
+xc4_2 TOP bot4 cap_cmim w=5.11u l=5.11u
+xc4_3 TOP bot4 cap_cmim w=5.11u l=5.11u
+xc4_4 TOP bot4 cap_cmim w=5.11u l=5.11u
+xc4_5 TOP bot4 cap_cmim w=5.11u l=5.11u
+xc4_6 TOP bot4 cap_cmim w=5.11u l=5.11u
+xc4_7 TOP bot4 cap_cmim w=5.11u l=5.11u
+xc4_8 TOP bot4 cap_cmim w=5.11u l=5.11u
+
 .ends orcip_packet

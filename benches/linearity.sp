@@ -1,0 +1,19 @@
+Orcip linearity: the whole core at nine currents from 0.5 to 7.5 uA, mid trim
+.include $ROOT/benches/include/conditions.spice
+.include $ROOT/spice/orcip_core.spice
+xcore vdd vss ibias vcm vrst vref vth iin vss trim0 trim1 trim2 trim3 fire out orcip_core
+
+* start inside OUT's band, so the first pulse comes within one period
+.ic v(out)=0.7 v(iin)=0.55
+
+.save v(fire)
+.control
+* rate from pulses 2 to 7: eight packets' time at each current, plus 2 us
+foreach current 500 1375 2250 3125 4000 4875 5750 6625 7500
+  alter @isens[dc] = $current * 1e-9
+  let stop = 16e-12 / ($current * 1e-9) + 2e-6
+  tran 2n $&stop
+  wrdata fire_$current.txt v(fire)
+end
+.endc
+.end

@@ -1,0 +1,34 @@
+Orcip start-up: supply, references and bias ramp from zero in 10 us, 4.0 uA input
+.include $ROOT/spice/orcip_core.spice
+.param ramp=10u
+
+* every reference follows VDD up and never passes it
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vss vss 0 0
+vcm vcm_src 0 pwl(0 0 {ramp} {0.55 + 0})
+rcm vcm_src vcm 100
+vrst vrst_src 0 pwl(0 0 {ramp} {0.55 + 0})
+rrst vrst_src vrst 100
+vref vref_src 0 pwl(0 0 {ramp} {1.00 + 0})
+rref vref_src vref 100
+vth vth_src 0 pwl(0 0 {ramp} {0.50 + 0})
+rth vth_src vth 1k
+ibias ibias vss pwl(0 0 {ramp} 1u)
+rbias ibias vss 1g
+isens vcm iin pwl(0 0 {ramp} 4u)
+rsens iin vcm 1meg
+csens iin vcm 2p
+vtrim3 trim3 0 pwl(0 0 {ramp} {vdd})
+
+xcore vdd vss ibias vcm vrst vref vth iin vss vss vss vss trim3 fire out orcip_core
+
+.save v(fire) v(vdd) i(vref)
+.control
+tran 2n 40u
+let vref_out = -i(vref)
+meas tran vref_out_max max vref_out from=0 to=10u
+let vref_peak_ua = vref_out_max * 1e6
+print vref_peak_ua
+wrdata fire.txt v(fire)
+.endc
+.end

@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Start-up settling from the fire waveform that benches/startup.sp writes."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import orcip_measure as measure  # noqa: E402
+
+RAMP_S = 10e-6
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    rows = measure.read_table(os.path.join(folder, "fire.txt"))
+    edges = measure.rising_edges([row[0] for row in rows], [row[1] for row in rows], vdd / 2)
+    settle = measure.settle_time(edges, RAMP_S)
+    final = sum(later - earlier for earlier, later in zip(edges[-11:], edges[-10:])) / 10
+    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"final_period_ns = {final * 1e9:.2f}")
+    print(f"pulses = {len(edges)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        print(f"startup_settle: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,158 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import gain_trim  # noqa: E402
+import orcip_measure as measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def square_wave(period, high, count, vdd=1.2, step=1e-9, start=100e-9):
+    """Samples of a pulse train: rising edges at start + k * period, each high for `high`."""
+    times, values, time = [], [], 0.0
+    end = start + count * period
+    while time < end:
+        phase = (time - start) % period if time >= start else period
+        times.append(time)
+        values.append(vdd if phase < high else 0.0)
+        time += step
+    return times, values
+
+
+def write_wave(path, times, values):
+    with open(path, "w") as file:
+        for time, value in zip(times, values):
+            file.write(f" {time:.12e}  {value:.6e}\n")
+
+
+def test_rate_of_a_known_train():
+    times, values = square_wave(period=500e-9, high=140e-9, count=12)
+    edges = measure.rising_edges(times, values, 0.6)
+    rate = measure.pulse_rate(edges, 2, 7)
+    assert rate == pytest.approx(2e6, rel=1e-3)
+    assert measure.count_of_rate(rate) == pytest.approx(32.0, rel=1e-3)
+
+
+def test_rising_not_falling_edges():
+    times, values = square_wave(period=500e-9, high=140e-9, count=4)
+    edges = measure.rising_edges(times, values, 0.6)
+    assert edges[0] == pytest.approx(100e-9, abs=1.5e-9)
+    inverted = [1.2 - value for value in values]
+    assert measure.rising_edges(times, inverted, 0.6)[0] == pytest.approx(240e-9, abs=1.5e-9)
+
+
+def test_too_few_pulses_fail():
+    times, values = square_wave(period=500e-9, high=140e-9, count=5)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_rate(measure.rising_edges(times, values, 0.6), 2, 7)
+
+
+def test_linearity_of_a_straight_line_with_offset():
+    currents = [(0.5 + 0.875 * k) * 1e-6 for k in range(9)]
+    counts = [0.3 + current / measure.LSB_A for current in currents]
+    result = measure.linearity(currents, counts)
+    assert result["inl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert result["offset_lsb"] == pytest.approx(0.3, rel=1e-6)
+    negative = measure.linearity(currents, [count - 0.6 for count in counts])
+    assert negative["offset_lsb"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_linearity_finds_the_worst_point_either_way():
+    currents = [(0.5 + 0.875 * k) * 1e-6 for k in range(9)]
+    ideal = [current / measure.LSB_A for current in currents]
+    bent = list(ideal)
+    bent[2] += 0.4
+    bent[6] -= 0.2
+    first = measure.linearity(currents, bent)
+    assert first["worst_point"] == 2
+    swapped = list(ideal)
+    swapped[2] += 0.2
+    swapped[6] -= 0.4
+    second = measure.linearity(currents, swapped)
+    assert second["worst_point"] == 6
+    assert 0.3 < first["inl_lsb"] < 0.45 and 0.3 < second["inl_lsb"] < 0.45
+
+
+def test_linearity_gain_is_not_inl():
+    currents = [(0.5 + 0.875 * k) * 1e-6 for k in range(9)]
+    doubled = [2 * current / measure.LSB_A for current in currents]
+    result = measure.linearity(currents, doubled)
+    assert result["gain"] == pytest.approx(2.0)
+    assert result["inl_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_falling_count_fails():
+    currents = [(0.5 + 0.875 * k) * 1e-6 for k in range(9)]
+    with pytest.raises(measure.MeasureError):
+        measure.linearity(currents, [60 - current / measure.LSB_A for current in currents])
+
+
+def test_settle_time_of_a_known_step():
+    edges, time = [], 0.0
+    for index in range(60):
+        period = 600e-9 if index < 20 else 500e-9
+        time += period
+        edges.append(time)
+    # The last long period ends at edge 19 (counted from 0).
+    settled = measure.settle_time(edges, 2e-6)
+    assert settled == pytest.approx(edges[19] - 2e-6, rel=1e-9)
+
+
+def test_settle_time_needs_a_settled_tail():
+    edges = [k * 500e-9 * (1 + 0.05 * (k % 2)) for k in range(30)]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(edges, 0.0)
+
+
+def test_garbled_and_missing_tables_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "absent.txt"))
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" 1e-9 0.0\n 2e-9 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(bad))
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(empty))
+
+
+def test_trim_candidates_follow_the_count():
+    # N at mid code 10 % high wants 10 % more charge: 55 units, code 13.
+    assert gain_trim.candidates(66.0) == [12, 13, 14]
+    assert gain_trim.candidates(54.0) == [2, 3, 4]
+    assert gain_trim.candidates(90.0) == [14, 15]
+
+
+def test_trim_choice_either_order():
+    assert gain_trim.choose({7: 60.4, 8: 59.8}) == 8
+    assert gain_trim.choose({7: 59.8, 8: 60.4}) == 7
+    with pytest.raises(measure.MeasureError):
+        gain_trim.choose({})
+
+
+def test_rate_fit_on_written_waves(tmp_path):
+    for current_na in (500, 1375, 2250, 3125, 4000, 4875, 5750, 6625, 7500):
+        period = 2e-12 / (current_na * 1e-9)
+        times, values = square_wave(period=period, high=140e-9, count=8, step=2e-9)
+        write_wave(tmp_path / f"fire_{current_na}.txt", times, values)
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "rate_fit.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["n_4000na"]) == pytest.approx(32.0, rel=2e-3)
+    assert float(figures["inl_lsb"]) < 0.05
+    assert float(figures["offset_lsb"]) < 0.05
+
+
+def test_rate_fit_fails_on_a_missing_point(tmp_path):
+    times, values = square_wave(period=500e-9, high=140e-9, count=8)
+    write_wave(tmp_path / "fire_4000.txt", times, values)
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "rate_fit.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
+    assert done.returncode != 0
+    assert "inl_lsb" not in done.stdout
