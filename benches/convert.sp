@@ -4,6 +4,9 @@ Orcip convert: the whole core and the counter, three windows at 4.0 uA
 .include $ROOT/spice/orcip_core.spice
 xcore vdd vss ibias vcm vrst vref vth iin testen trim0 trim1 trim2 trim3 fire out orcip_core
 
+* start inside OUT's band, so the first pulse comes within one period
+.ic v(out)=0.7 v(iin)=0.55
+
 .save v(fire) v(out) v(iin) v(vcm) v(vdd) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 .control
 tran 2n 50u

@@ -8,7 +8,8 @@ vrstn rstn_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 200n 0 201n {vdd})
 rrstn rstn_src rst_n 100
 
 acin [clk rst_n test fire] [d_clk d_rst_n d_test d_fire] counter_in
-.model counter_in adc_bridge in_low={0.3 * vdd} in_high={0.7 * vdd} rise_delay=10p fall_delay=10p
+* one threshold, so that no input passes through unknown and makes a second edge
+.model counter_in adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p
 acount [d_clk d_rst_n d_test d_fire] [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_test_en] counter
 .model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/orcip_counter.vvp"]
 acout [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_test_en] [c5 c4 c3 c2 c1 c0 valid test_en_drv] counter_out

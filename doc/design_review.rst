@@ -1,0 +1,106 @@
+Design review of the plan
+=========================
+
+The plan was reviewed once before any circuit was designed, by reading and arithmetic against
+the specification and the kit's model files. No circuit was simulated in the review. Every
+finding below changed the plan, and no limit of the specification was eased. The last column
+names the bench or run that covers the finding in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A bias source with only 10 MOhm beside it loses or adds 30 to 110 nA of the 1 uA,
+       because the IBIAS pin sits 0.3 to 0.75 V from its rail. The test current then lands
+       at 3.70 to 4.45 uA before mismatch, and no mirror ratio fixes it at every corner.
+     - The benches draw 1 uA with 1 GOhm beside the source; the datasheet states the source
+       resistance needed.
+     - ``testcurrent`` bench (prints ``vpin_v``), row test_current at three corners with 30
+       samples.
+   * - R2
+     - serious
+     - Test-current units of 20 um2 give 2.0 to 2.3 % at 3 sigma with every kit mismatch
+       term, over the 1.8 % share of the 2.5 % row, and use all of the 0.45 V compliance.
+     - PMOS mirror, units of 42 um2 at W = 3 um, four reference units against four output
+       units of four such fingers, repeated instances, a wide-swing cascode.
+     - Row test_current; ``make sweep-itest`` sweeps SUM from 0.40 to 0.70 V at the slow
+       corner.
+   * - R3
+     - serious
+     - With the packet stepping OUT down, a class-A NMOS sink of about 42 uA slews 2 pC
+       through Cf for 42 to 57 ns, so the packet does not settle inside the shortest pulse
+       and the count depends on pulse width and temperature.
+     - Polarity reversed: the sensor sources current into IIN, OUT ramps down, and each
+       packet steps OUT up through the PMOS output stage.
+     - ``packet`` bench: charge a packet at Tp and at 0.8 Tp (``q_width_pct``).
+   * - R4
+     - serious
+     - Bottom plates switched with a sub-ns edge kick SUM by 0.4 to 0.66 V and OUT above
+       VDD at 1.08 V; the sensor's 1 MOhm then loses about 0.5 % of each packet.
+     - Bottom-plate edge of 15 to 30 ns, top plates on SUM before the bottom plates move and
+       back on VRST before they return.
+     - ``packet`` bench: ``sum_step_mv``, ``out_peak_v`` and ``q_sensor_fc``.
+   * - R5
+     - serious
+     - One VCM node behind 1 kOhm served the OTA input, the sensor return and the top-plate
+       reset. Each reset dipped it by up to 0.69 V, and the sensor's 2 pF into it cost 11 to
+       12 degrees of phase margin.
+     - VRST is a pin of its own (100 Ohm); VCM is a buffered reference behind 100 Ohm that
+       carries only the OTA input and the sensor return.
+     - Row stability with the sensor and VCM's 100 Ohm in the loop; ``convert`` prints
+       ``vcm_excursion_mv``.
+   * - R6
+     - minor
+     - 0.63 x 25 MHz is 15.75 MHz, below the 16 MHz crossover that the settling budget uses.
+     - OTA gain-bandwidth of 27 MHz or more.
+     - ``stability`` bench prints ``crossover_mhz``.
+   * - R7
+     - minor
+     - Cf is the only feedback, so an AC analysis starts from a railed output and a DC
+       test-current bench drags SUM away from VCM.
+     - The stability and test-current benches hold OUT in its band with a bench-only DC path
+       across Cf, far above Cf's impedance at crossover.
+     - ``stability`` and ``testcurrent`` print OUT's operating point (``out_op_v``).
+   * - R8
+     - minor
+     - Retriggering every 115 ns gives 2226 pulses in a 256 us test window, so an 11-bit
+       count wraps to a valid code of 178.
+     - 12-bit Gray count, pulses at least 125 ns apart.
+     - A logic bench case (test mode at the fastest retrigger rate gives 1023); not built
+       yet, listed in signoff/pending.
+   * - R9
+     - minor
+     - The model's membrane equation had the wrong sign and its packet missed the charge
+       lost through 1 MOhm, 0.6 to 1.3 % off against the 1 % agreement row.
+     - Model written on OUT with the signs of the circuit; Q_eff per code from integrator,
+       packet and sensor pulsed at the rate of 7.5 uA.
+     - Row model_agreement and a model test with a known current; not built yet, listed in
+       signoff/pending.
+   * - R10
+     - minor
+     - VREF at 1.0 V from t = 0 while VDD ramps forward-biases the n-well junction of the
+       VREF switch.
+     - Every reference ramps with VDD in the start-up deck; the datasheet gives the power-on
+       order.
+     - ``startup`` bench prints ``vref_peak_ua``.
+   * - R11
+     - minor
+     - The 4-bit trim leaves 1.5 % of gain at the bcs corner once 4 % of systematic error is
+       allowed, not 1 %.
+     - Gain budget re-added: 0.9 + 0.3 + 0.1 = 1.3 LSB against 1.5.
+     - Row gain_error at every corner and temperature; ``gain`` prints ``trim_code`` and
+       ``trim_residual_pct``.
+   * - R12
+     - minor
+     - CI fits its time only if the planted faults rerun short rows; one on the gain row adds
+       54 CPU-minutes.
+     - Faults aim at test_current, the one-shot's figure in the model, one block's LVS and
+       the logic bench.
+     - ``.ci/run`` prints the time of each stage.
