@@ -3,7 +3,6 @@ packet: effective charge, SUM step and sensor loss with the integrator at 7.5 uA
 .param tp = 140n
 .param per = {2e-12/7.5e-6}
 .param tdel = 30n
-.param npk = 8
 
 vdd vdd 0 {vdd}
 vpvdd vdd pvdd 0
@@ -22,7 +21,7 @@ ribi ibi 0 1g
 iibp vdd ibp 1u
 ribp ibp 0 1g
 
-* sensor at 7.5 uA
+* sensor at 7.5 uA; the first run sets the packet period that balances it
 isens vcm sum 7.5u
 rsens sum vcm 1meg
 csens sum vcm 2p
@@ -43,14 +42,23 @@ xpkt pvdd 0 ibp fire vref vrst psum 0 0 0 vdd orcip_packet
 .save v(sum) v(vcm) v(out) v(vdd) i(vpsum) i(vpvdd)
 
 .control
+* first run: the period at which 7.5 uA balances this packet, as the loop would set it
 let per = 2e-12/7.5e-6
-let t1 = 30e-9 - 10e-9 + 3*per
-let t2 = t1 + 5*per
-let tstop = 30e-9 + 8*per + 20e-9
+let t1 = 20e-9 + per
+let t2 = t1 + 2*per
+let tstop = t2 + 10e-9
+tran 0.2n $&tstop
+meas tran q0 integ i(vpsum) from=$&t1 to=$&t2
+let per = q0/2/7.5e-6
+alterparam per = $&per
+reset
 
+* packets 4 to 8 at Tp
+let t1 = 20e-9 + 3*per
+let t2 = t1 + 5*per
+let tstop = t2 + 10e-9
 tran 0.2n $&tstop
 meas tran qa integ i(vpsum) from=$&t1 to=$&t2
-meas tran ipa avg i(vpsum) from=$&t1 to=$&t2
 let dsum = v(sum) - v(vcm)
 meas tran smax max dsum from=$&t1 to=$&t2
 meas tran smin min dsum from=$&t1 to=$&t2
@@ -58,35 +66,34 @@ meas tran opk max v(out) from=$&t1 to=$&t2
 meas tran omin min v(out) from=$&t1 to=$&t2
 meas tran qs integ dsum from=$&t1 to=$&t2
 meas tran ivdd avg i(vpvdd) from=$&t1 to=$&t2
-let q_pc = qa/5*1e12
-let sum_step_mv = 1e3*smax
-if -smin > smax
-  let sum_step_mv = -1e3*smin
-end
-let out_peak_v = opk
-let out_low_v = omin
-let q_sensor_fc = abs(qs/5/1e6*1e15)
-let pkt_power_uw = 1e6*ivdd*v(vdd)[0]
-set s_q = $&q_pc
-set s_step = $&sum_step_mv
-set s_opk = $&out_peak_v
-set s_olow = $&out_low_v
-set s_qsens = $&q_sensor_fc
-set s_pwr = $&pkt_power_uw
+meas tran vdda avg v(vdd) from=$&t1 to=$&t2
+set s_q = $&qa
+set s_step = $&smax
+set s_stepn = $&smin
+set s_opk = $&opk
+set s_olow = $&omin
+set s_qsens = $&qs
+set s_pwr = $&ivdd
+set s_vdd = $&vdda
 
+* the same packets at 0.8 Tp
 alterparam tp = 112n
 reset
 tran 0.2n $&tstop
 meas tran qb integ i(vpsum) from=$&t1 to=$&t2
-let q_short_pc = qb/5*1e12
-let q_width_pct = abs(100*($s_q - q_short_pc)/$s_q)
 
-echo q_pc = $s_q
-print q_short_pc q_width_pct
-echo sum_step_mv = $s_step
-echo out_peak_v = $s_opk
-echo out_low_v = $s_olow
-echo q_sensor_fc = $s_qsens
-echo pkt_power_uw = $s_pwr
+let q_pc = $s_q/5*1e12
+let q_short_pc = qb/5*1e12
+let q_width_pct = abs(100*(q_pc - q_short_pc)/q_pc)
+let sum_step_mv = 1e3*$s_step
+if -$s_stepn > $s_step
+  let sum_step_mv = -1e3*$s_stepn
+end
+let out_peak_v = $s_opk
+let out_low_v = $s_olow
+let q_sensor_fc = abs($s_qsens/5/1e6*1e15)
+let pkt_power_uw = 1e6*$s_pwr*$s_vdd
+let period_ns = per*1e9
+print q_pc q_short_pc q_width_pct sum_step_mv out_peak_v out_low_v q_sensor_fc pkt_power_uw period_ns
 .endc
 .end

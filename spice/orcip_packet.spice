@@ -32,7 +32,7 @@ xna out a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small logic
 xnb out b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small logic
 .ends packet_nor2
 
-* Output falls at the mirrored 4 uA into ~12 fF, rises at full strength.
+* Output falls at the mirrored 4 uA into ~10 fF, rises at full strength.
 .subckt packet_starve in out nb vdd vss
 xp out in vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ fast rise
 xn out in mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch above the current leg
@@ -62,48 +62,48 @@ xd1 x y IB VDD VSS packet_delay
 xd2 y z IB VDD VSS packet_delay
 
 * top plate on VRST while x and y are both low
-xg1 x y onrstn VDD VSS packet_nor2
-xg2 onrstn onrstb VDD VSS packet_drv
-xg3 onrstb onrst VDD VSS packet_drv
+xg1 x y rstpre VDD VSS packet_nor2
+xg2 rstpre rstoff VDD VSS packet_drv
+xg3 rstoff rston VDD VSS packet_drv
 
-* top plate on SUM while x and y are both high
-xg4 x y onsumn VDD VSS packet_nand2
-xg5 onsumn onsum VDD VSS packet_drv
-xg6 onsum onsumb VDD VSS packet_drv
+* top plate on SUM while x and y are both high (break before make)
+xg4 x y sumpre VDD VSS packet_nand2
+xg5 sumpre sumon VDD VSS packet_drv
+xg6 sumon sumoff VDD VSS packet_drv
 
 * TOP at 0.55 V: wide NMOS, PMOS wells on VRST to lose the body effect
-xsrn TOP onrst VRST VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ rest switch ~200 Ohm at tt
-xsrp TOP onrstb VRST VRST sg13_lv_pmos w=20u l=0.13u ng=8 $ helps at ss, cancels injection
-xssn TOP onsum SUM VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ SUM switch ~400 Ohm at tt
-xssp TOP onsumb SUM VRST sg13_lv_pmos w=10u l=0.13u ng=4 $ helps at ss, cancels injection
+xsrn TOP rston VRST VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ rest switch ~200 Ohm at tt
+xsrp TOP rstoff VRST VRST sg13_lv_pmos w=30u l=0.13u ng=12 $ 1.5x n: nulls the charge left on TOP at turn-off
+xssn TOP sumon SUM VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ SUM switch ~200 Ohm at tt, 1.3 kOhm at ss
+xssp TOP sumoff SUM VRST sg13_lv_pmos w=17u l=0.13u ng=8 $ 0.85x n nulls the net charge into SUM at tt
 
-* bottom-plate phase, buffered
+* bottom-plate phase, swinging 0 to VREF so that the fall devices see Vgs = 1.0 V at every corner
 xib1 z bn VDD VSS packet_inv
-xib2 bn b VDD VSS packet_drv
+xib2 bn b VREF VSS packet_drv
 
 * base group, 42 units, always selected
 xpd0 bot0 b VREF VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ recharge ~350 Ohm
-xnd0 bot0 b VSS VSS sg13_lv_nmos w=0.7u l=1u ng=1 $ slow fall: ~4.5 kOhm, 20 ns edge
+xnd0 bot0 b VSS VSS sg13_lv_nmos w=0.4u l=0.35u ng=1 $ slow fall: 4.1 kOhm, 72 uA peak; short L caps the peak
 
 * trim groups: NAND of b and TRIMk between VREF and VSS, fall device scaled to the group
 xpd1 bot1 b VREF VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ recharge, 1 unit
-xph1 bot1 TRIM0 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds an unselected group
-xnd1 bot1 b t1 VSS sg13_lv_nmos w=0.15u l=9u ng=1 $ slow fall, 1 unit
-xnt1 t1 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select, small against the fall device
+xph1 bot1 TRIM0 VREF VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ holds an unselected group at VREF
+xnd1 bot1 b t1 VSS sg13_lv_nmos w=0.15u l=7.1u ng=1 $ slow fall, 174 kOhm for 1 unit
+xnt1 t1 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
 xpd2 bot2 b VREF VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ recharge, 2 units
-xph2 bot2 TRIM1 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds an unselected group
-xnd2 bot2 b t2 VSS sg13_lv_nmos w=0.15u l=4.5u ng=1 $ slow fall, 2 units
-xnt2 t2 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select, small against the fall device
+xph2 bot2 TRIM1 VREF VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ holds an unselected group at VREF
+xnd2 bot2 b t2 VSS sg13_lv_nmos w=0.15u l=3.56u ng=1 $ slow fall, 87 kOhm for 2 units
+xnt2 t2 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
 xpd3 bot3 b VREF VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 $ recharge, 4 units
-xph3 bot3 TRIM2 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds an unselected group
-xnd3 bot3 b t3 VSS sg13_lv_nmos w=0.15u l=2.25u ng=1 $ slow fall, 4 units
-xnt3 t3 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select, small against the fall device
+xph3 bot3 TRIM2 VREF VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 $ holds an unselected group at VREF
+xnd3 bot3 b t3 VSS sg13_lv_nmos w=0.15u l=1.78u ng=1 $ slow fall, 44 kOhm for 4 units
+xnt3 t3 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
 xpd4 bot4 b VREF VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ recharge, 8 units
-xph4 bot4 TRIM3 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds an unselected group
-xnd4 bot4 b t4 VSS sg13_lv_nmos w=0.15u l=1.12u ng=1 $ slow fall, 8 units
-xnt4 t4 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select, small against the fall device
+xph4 bot4 TRIM3 VREF VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ holds an unselected group at VREF
+xnd4 bot4 b t4 VSS sg13_lv_nmos w=0.15u l=0.89u ng=1 $ slow fall, 22 kOhm for 8 units
+xnt4 t4 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
 
-* reference units, 40.0 fF each, one instance a unit for matching
+* reference units, 40.0 fF each, one instance a unit for matching; typed out by scripts/packet_units.py
 xc0_01 TOP bot0 cap_cmim w=5.11u l=5.11u
 xc0_02 TOP bot0 cap_cmim w=5.11u l=5.11u
 xc0_03 TOP bot0 cap_cmim w=5.11u l=5.11u

@@ -156,3 +156,8 @@ def test_rate_fit_fails_on_a_missing_point(tmp_path):
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
     assert done.returncode != 0
     assert "inl_lsb" not in done.stdout
+
+
+def test_packet_units_match_their_generator():
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "packet_units.py"), "--check"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
