@@ -1,11 +1,13 @@
 Orcip one-shot: pulse width, rearm time, free-running rate, delay, idle current, power-up
 xdut vdd 0 ib in fire orcip_oneshot
-vdd vdd 0 {vdd}
+* The supply rises in 100 ns: from a DC start ngspice can leave the pulse loop on its
+* unstable mid-rail balance, drawing 0.3 mA, which a real supply never holds.
+vdd vdd 0 pwl(0 0 100n {vdd})
 iib vdd ib 1u
 rib ib 0 1g
 
-* comparator stand-in: idle, a 30 ns pulse at 2 us, then held high from 3 us
-vin insrc 0 pwl(0 0 2u 0 2.001u {vdd} 2.031u {vdd} 2.032u 0 3u 0 3.001u {vdd} 5u {vdd})
+* comparator stand-in: idle, a 30 ns pulse at 2 us, then held high from 3 to 4.2 us
+vin insrc 0 pwl(0 0 2u 0 2.001u {vdd} 2.031u {vdd} 2.032u 0 3u 0 3.001u {vdd} 4.2u {vdd} 4.201u 0)
 rin insrc in 100
 
 * packet's first gates on FIRE
@@ -27,9 +29,10 @@ rinb vddb inb 100
 
 .save v(vdd) v(in) v(fire) i(vdd) v(firea) v(fireb) v(vdda) v(xupa.armed)
 .control
-tran 0.1n 12u 0 1n
+tran 0.1n 12u 0 2n
 
-let half = v(vdd)[0] / 2
+meas tran vfinal find v(vdd) at=1.5u
+let half = vfinal / 2
 
 * single pulse
 meas tran tin when v(in)=$&half rise=1 from=1.9u

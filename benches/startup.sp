@@ -13,6 +13,10 @@ vref vref_src 0 pwl(0 0 {ramp} {1.00 + 0})
 rref vref_src vref 100
 vth vth_src 0 pwl(0 0 {ramp} {0.50 + 0})
 rth vth_src vth 1k
+cpin_vcm vcm vss 1p
+cpin_vrst vrst vss 1p
+cpin_vref vref vss 1p
+cpin_vth vth vss 1p
 ibias ibias vss pwl(0 0 {ramp} 1u)
 rbias ibias vss 1g
 isens vcm iin pwl(0 0 {ramp} 4u)

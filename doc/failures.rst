@@ -36,3 +36,21 @@ Stability bench operating point outside the band
 With a 100 MOhm hold resistor across Cf, the switched-off test-current PMOS leaks about 1.6 nA
 into SUM at the fast corner, which pushed OUT to 0.38 V. The bench uses 10 MOhm, still four
 orders of magnitude above Cf's impedance at crossover, and OUT sits at 0.53 to 0.55 V.
+
+Time step too small on the reference pins
+-----------------------------------------
+The whole-core transients at 7.5 uA stopped with 'timestep too small' at VCM or VRST. Those
+nodes held only junction and gate capacitance behind the 100 Ohm of their sources, a time
+constant of picoseconds beside the packet's nanosecond edges. The benches now give each
+reference pin 1 pF of pad and route capacitance to VSS, less than a bonded pin carries, and
+the runs complete.
+
+Gear integration stalls in the one-shot and the whole core
+----------------------------------------------------------
+With ``method=gear reltol=1e-4`` alone, the one-shot bench and the whole-core transients
+stopped at random pulses with 'timestep too small' (at an IB node, at VCM, or with no cause
+recorded), and the change of any size moved the failure elsewhere. Relaxing reltol to 1e-3 or
+limiting the order did not help. A 1 TOhm shunt from every node (``rshunt=1e12``, set for all
+simulations in ``signoff/orcip.toml``) got every bench through at all three corners. It adds
+0.55 pA at SUM, about 4 ppm of an LSB. The count of a gain point moved by less than 0.1 %
+between gear with the shunt and the trapezoidal rule.

@@ -13,7 +13,7 @@ xt1 st IBIAS VDD VDD sg13_lv_pmos w=12u l=14u ng=4
 xt2 st IBIAS VDD VDD sg13_lv_pmos w=12u l=14u ng=4
 xt3 st IBIAS VDD VDD sg13_lv_pmos w=12u l=14u ng=4
 xt4 st IBIAS VDD VDD sg13_lv_pmos w=12u l=14u ng=4
-* test cascode: four times the reference cascode, gate switched between VC and VDD
+* test cascode: four reference cascodes side by side; leaks 4 nA into SUM when off at the fast corner
 xtc ITEST gtc st VDD sg13_lv_pmos w=16u l=0.5u ng=4
 
 * test switch: pass VC while TESTEN is high, pull the cascode gate to VDD while low

@@ -14,6 +14,12 @@ rref vref_src vref 100
 vth vth_src 0 {0.50 + 0}
 rth vth_src vth 1k
 
+* pad and route capacitance of each reference pin
+cpin_vcm vcm vss 1p
+cpin_vrst vrst vss 1p
+cpin_vref vref vss 1p
+cpin_vth vth vss 1p
+
 * 1 uA out of IBIAS, 1 GOhm beside it
 ibias ibias vss 1u
 rbias ibias vss 1g
