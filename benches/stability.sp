@@ -3,42 +3,45 @@ Integrator loop gain by double injection between OUT and FB, packet fired and at
 * The packet at rest leaves less margin than the fired packet, because SUM then carries
 * less capacitance and the loop crosses over higher. Two copies of the loop are measured
 * in the same AC runs and every figure is printed for both, so the row takes the worse.
+* Each copy has the real bias block (test current off), packet (FIRE held high or low,
+* mid trim) and comparator around the integrator.
 
 vdd vdd 0 {vdd}
+vss vss 0 0
+vfired fired 0 {vdd}
+vtrim3 trim3 0 {vdd}
+
+* references through their source resistances, 1 pF on each pin
+vcmref vcmref 0 {0.55 + 0}
+vrstref vrstref 0 {0.55 + 0}
+vrefref vrefref 0 {1.00 + 0}
+vthref vthref 0 {0.50 + 0}
 
 * fired copy
-xdut vdd 0 ib vcm sum out fb orcip_integrator
-iib vdd ib 1u
-rib ib 0 1g
-
-* VCM reference, OTA input and sensor return
-vcmref vcmref 0 {0.55 + 0}
+xbias vdd vss ibias vss ib ibc ibo ibp sum orcip_bias
+ibias ibias vss 1u
+rbias ibias vss 1g
+xdut vdd vss ib vcm sum out fb orcip_integrator
+xpkt vdd vss ibp fired vref vrst sum vss vss vss trim3 orcip_packet
+xcomp vdd vss ibc vth out cmp orcip_comparator
+xlos ibo ibo vss vss sg13_lv_nmos w=2u l=4u ng=1
 rcm vcmref vcm 100
+rrst vrstref vrst 100
+rref vrefref vref 100
+rth vthref vth 1k
+cpcm vcm vss 1p
+cprst vrst vss 1p
+cpref vref vss 1p
+cpth vth vss 1p
 
 * sensor with no signal current
 rsensor sum vcm 1meg
 csensor sum vcm 2p
 
-* fired packet: all of Cref (57 units of 40 fF) on SUM through the top-plate switch,
-* bottom plates on VSS through the bottom switch
-xrtop sum creftop 0 rppd w=1u l=5.5u
-xcref creftop crefbot cap_cmim w=38.9u l=38.9u
-xrbot crefbot 0 0 rppd w=1u l=11.3u
-
-* test current source, off
-xitest sum vdd vdd vdd sg13_lv_pmos w=12u l=1u ng=2
-
-* comparator on OUT, threshold through 1 kOhm
-xcomp vdd 0 ibc vth out cmp orcip_comparator
-iibc vdd ibc 1u
-ribc ibc 0 1g
-vthref vthref 0 {0.5 + 0}
-rth vthref vth 1k
-
 * estimated wire loads on SUM, OUT and IB
-xwsum sum 0 cparasitic c=60f
-xwout out 0 cparasitic c=25f
-xwib ib 0 cparasitic c=15f
+xwsum sum vss cparasitic c=60f
+xwout out vss cparasitic c=25f
+xwib ib vss cparasitic c=15f
 
 * Cf is the only feedback, so the operating point comes from a bench-only resistor
 * across it. At 10 MOhm it is four orders above Cf's 1 kOhm at crossover and leaves the
@@ -50,34 +53,26 @@ vprobe fb out dc 0 ac 0
 iprobe 0 fb dc 0 ac 0
 
 * copy at rest
-xrest vdd 0 ib2 vcm2 sum2 out2 fb2 orcip_integrator
-iib2 vdd ib2 1u
-rib2 ib2 0 1g
-
-vcmref2 vcmref2 0 {0.55 + 0}
-rcm2 vcmref2 vcm2 100
-
+xbias2 vdd vss ibias2 vss ib2 ibc2 ibo2 ibp2 sum2 orcip_bias
+ibias2 ibias2 vss 1u
+rbias2 ibias2 vss 1g
+xrest vdd vss ib2 vcm2 sum2 out2 fb2 orcip_integrator
+xpkt2 vdd vss ibp2 vss vref2 vrst2 sum2 vss vss vss trim3 orcip_packet
+xcomp2 vdd vss ibc2 vth2 out2 cmp2 orcip_comparator
+xlos2 ibo2 ibo2 vss vss sg13_lv_nmos w=2u l=4u ng=1
+rcm2 vcmref vcm2 100
+rrst2 vrstref vrst2 100
+rref2 vrefref vref2 100
+rth2 vthref vth2 1k
+cpcm2 vcm2 vss 1p
+cprst2 vrst2 vss 1p
+cpref2 vref2 vss 1p
+cpth2 vth2 vss 1p
 rsensor2 sum2 vcm2 1meg
 csensor2 sum2 vcm2 2p
-
-* packet at rest: Cref's top plates on VRST, SUM sees the open top-plate switch
-vrst2 vrstref2 0 {0.55 + 0}
-rrst2 vrstref2 vrst2 100
-xsw2 sum2 0 creftop2 0 sg13_lv_nmos w=8u l=0.13u
-xrrest2 creftop2 vrst2 0 rppd w=1u l=5.5u
-xcref2 creftop2 vref2 cap_cmim w=38.9u l=38.9u
-vref2 vrefref2 0 {1.0 + 0}
-rref2 vrefref2 vref2 100
-
-xitest2 sum2 vdd vdd vdd sg13_lv_pmos w=12u l=1u ng=2
-xcomp2 vdd 0 ibc2 vth2 out2 cmp2 orcip_comparator
-iibc2 vdd ibc2 1u
-ribc2 ibc2 0 1g
-vthref2 vthref2 0 {0.5 + 0}
-rth2 vthref2 vth2 1k
-xwsum2 sum2 0 cparasitic c=60f
-xwout2 out2 0 cparasitic c=25f
-xwib2 ib2 0 cparasitic c=15f
+xwsum2 sum2 vss cparasitic c=60f
+xwout2 out2 vss cparasitic c=25f
+xwib2 ib2 vss cparasitic c=15f
 rhold2 sum2 fb2 10meg
 
 vprobe2 fb2 out2 dc 0 ac 0
