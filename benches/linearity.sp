@@ -13,7 +13,7 @@ foreach current 500 1375 2250 3125 4000 4875 5750 6625 7500
   alter @isens[dc] = $current * 1e-9
   let stop = 16e-12 / ($current * 1e-9) + 2e-6
   tran 2n $&stop
-  wrdata fire_$current.txt v(fire)
+  wrdata fire_{$current}.txt v(fire)
 end
 .endc
 .end
