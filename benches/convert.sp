@@ -9,7 +9,8 @@ xcore vdd vss ibias vcm vrst vref vth iin testen trim0 trim1 trim2 trim3 fire ou
 
 .save v(fire) v(out) v(iin) v(vcm) v(vdd) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 .control
-tran 2n 50u
+* steps of at most 1 ns: 2 ns steps flipped the one-shot's latch with no input
+tran 2n 50u 0 1n
 let half = v(vdd)[0] / 2
 meas tran b0 find v(c0) when v(valid)=$&half fall=1
 meas tran b1 find v(c1) when v(valid)=$&half fall=1

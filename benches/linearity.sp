@@ -12,7 +12,8 @@ xcore vdd vss ibias vcm vrst vref vth iin vss trim0 trim1 trim2 trim3 fire out o
 foreach current 500 1375 2250 3125 4000 4875 5750 6625 7500
   alter @isens[dc] = $current * 1e-9
   let stop = 16e-12 / ($current * 1e-9) + 2e-6
-  tran 2n $&stop
+  * steps of at most 1 ns: 2 ns steps flipped the one-shot's latch with no input
+  tran 2n $&stop 0 1n
   wrdata fire_{$current}.txt v(fire)
 end
 .endc

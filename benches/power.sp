@@ -7,7 +7,8 @@ xcore vdd vss ibias vcm vrst vref vth iin vss trim0 trim1 trim2 trim3 fire out o
 
 .save v(vdd) i(vdd) v(vref_src) i(vref) v(fire)
 .control
-tran 2n 8u
+* steps of at most 1 ns: 2 ns steps flipped the one-shot's latch with no input
+tran 2n 8u 0 1n
 * the bias current is drawn from VDD through the mirror, so VDD's power holds it
 let supply_power = -v(vdd) * i(vdd)
 let vref_power = -v(vref_src) * i(vref)

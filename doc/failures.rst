@@ -54,3 +54,13 @@ limiting the order did not help. A 1 TOhm shunt from every node (``rshunt=1e12``
 simulations in ``signoff/orcip.toml``) got every bench through at all three corners. It adds
 0.55 pA at SUM, about 4 ppm of an LSB. The count of a gain point moved by less than 0.1 %
 between gear with the shunt and the trapezoidal rule.
+
+A second pulse with no input
+----------------------------
+The linearity bench at 1.375 and 3.125 uA, and the start-up bench, showed an occasional
+second FIRE pulse 157 ns after a normal one (Tp + Trearm), followed by a long gap, with the
+comparator output and the one-shot's armed signal both low at that moment. The same deck
+with steps limited to 1 ns, or with ``trtol=1``, gave one pulse, so the latch was flipped by
+the integration step across the sharp armed edge, not by the circuit. The whole-core decks
+now limit the step to 1 ns and every simulation runs with ``trtol=1``. The trapezoidal rule
+made the same fault worse, with point-to-point ringing on the logic nodes, and is not used.

@@ -36,7 +36,7 @@ xcore vdd vss ibias vcm vrst vref vth iin vss trim0 trim1 trim2 trim3 fire out o
 .ic v(out)=0.7 v(iin)=0.55
 .save v(fire)
 .control
-tran 2n {stop:g}
+tran 2n {stop:g} 0 1n
 wrdata fire.txt v(fire)
 .endc
 .end
