@@ -1,4 +1,4 @@
-Orcip comparator: delay on a 1 V/us ramp, offset, supply current
+Orcip comparator: delay and trip point on a 1 V/us ramp
 xdut vdd 0 ib inp inn out orcip_comparator
 vdd vdd 0 {vdd}
 iib vdd ib 1u
@@ -12,11 +12,13 @@ rth thsrc inp 1k
 vramp rsrc 0 pwl(0 0.6 50n 0.6 250n 0.4)
 rramp rsrc inn 1k
 
-* next stage: the one-shot's input gate
-xload lb out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xloadp lb out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* next stage: the one-shot, with its own 1 uA
+xload vdd 0 ibos out fire orcip_oneshot
+iibos vdd ibos 1u
+ribos ibos 0 1g
+xwfire fire 0 cparasitic c=25f
 
-.save v(out) v(inn) v(inp) v(vdd) i(vdd)
+.save v(out) v(inn) v(inp) v(vdd)
 .control
 tran 0.1n 300n
 meas tran tcross when v(inn)=0.5 fall=1
@@ -24,12 +26,9 @@ let half = v(vdd)[0] / 2
 meas tran tout when v(out)=$&half rise=1
 let delay_ns = (tout - tcross) * 1e9
 meas tran vtrip find v(inn) at=$&tout
-meas tran iavg avg i(vdd) from=10n to=40n
 let trip_mv = (vtrip - 0.5) * 1e3
-let idd_ua = -iavg * 1e6
 if delay_ns > 0
   print delay_ns
-  print idd_ua
   print trip_mv
 else
   echo Error: the comparator did not switch

@@ -32,8 +32,12 @@ xcore vdd vss ibias vcm vrst vref vth iin vss vss vss vss trim3 fire out orcip_c
 tran 2n 40u 0 1n
 let vref_out = -i(vref)
 meas tran vref_out_max max vref_out from=0 to=10u
+* before the first packet (about 7 us) VREF should only charge the bottom plates
+meas tran vref_early_avg avg vref_out from=0 to=5u
 let vref_peak_ua = vref_out_max * 1e6
+let vref_early_ua = vref_early_avg * 1e6
 print vref_peak_ua
+print vref_early_ua
 wrdata fire.txt v(fire)
 .endc
 .end

@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TRIM_TEMP = 27.0
 INPUT_A = 7.5e-6
 MID_CODE, BASE_UNITS, MID_UNITS = 8, 42, 50
-FIRST_PULSE, LAST_PULSE = 3, 23
+FIRST_PULSE, LAST_PULSE = 3, 13
 CODES = range(16)
 
 
@@ -44,7 +44,7 @@ wrdata fire.txt v(fire)
 
 
 def count_at(code, temp, folder, header, netlist, vdd):
-    """N at 7.5 uA for one trim code and temperature, from pulses 3 to 23."""
+    """N at 7.5 uA for one trim code and temperature, from pulses 3 to 13."""
     run = os.path.join(folder, f"trim{code}_{temp:g}C")
     os.makedirs(run, exist_ok=True)
     stop = (LAST_PULSE + 2) * 2e-12 / INPUT_A + 1e-6
@@ -55,16 +55,14 @@ def count_at(code, temp, folder, header, netlist, vdd):
     text = open(os.path.join(run, "gain.log")).read()
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|aborted", text):
         raise measure.MeasureError(f"ngspice failed for trim {code} at {temp:g} C; see {run}/gain.log")
-    rows = measure.read_table(os.path.join(run, "fire.txt"))
-    edges = measure.rising_edges([row[0] for row in rows], [row[1] for row in rows], vdd / 2)
+    edges = measure.edges_in_file(os.path.join(run, "fire.txt"), vdd / 2)
     return measure.count_of_rate(measure.pulse_rate(edges, FIRST_PULSE, LAST_PULSE))
 
 
-def candidates(count_mid):
-    """The computed code and its neighbours. N scales as 1 / (42 + code) units of charge."""
+def computed_code(count_mid):
+    """The code that N at mid code asks for. N scales as 1 / (42 + code) units of charge."""
     ideal = MID_UNITS * count_mid / measure.FULL_COUNT - BASE_UNITS
-    nearest = min(max(round(ideal), CODES[0]), CODES[-1])
-    return sorted({code for code in (nearest - 1, nearest, nearest + 1) if code in CODES})
+    return min(max(round(ideal), CODES[0]), CODES[-1])
 
 
 def choose(counts):
@@ -74,13 +72,23 @@ def choose(counts):
     return min(counts, key=lambda code: (abs(counts[code] - measure.FULL_COUNT), code))
 
 
+def search(count_of):
+    """Mid code, the computed code, then its neighbour on the side of 60. Returns {code: N}."""
+    counts = {MID_CODE: count_of(MID_CODE)}
+    code = computed_code(counts[MID_CODE])
+    if code not in counts:
+        counts[code] = count_of(code)
+    # Too many pulses want more charge a packet, so a higher code.
+    neighbour = code + (1 if counts[code] > measure.FULL_COUNT else -1)
+    if neighbour in CODES and neighbour not in counts:
+        counts[neighbour] = count_of(neighbour)
+    return counts
+
+
 def main():
     folder, vdd, temp = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     header, netlist = open(os.environ["SIGNOFF_HEADER"]).read(), os.environ["SIGNOFF_NETLIST"]
-    counts = {MID_CODE: count_at(MID_CODE, TRIM_TEMP, folder, header, netlist, vdd)}
-    for code in candidates(counts[MID_CODE]):
-        if code not in counts:
-            counts[code] = count_at(code, TRIM_TEMP, folder, header, netlist, vdd)
+    counts = search(lambda code: count_at(code, TRIM_TEMP, folder, header, netlist, vdd))
     code = choose(counts)
     count = counts[code] if abs(temp - TRIM_TEMP) < 0.01 else count_at(code, temp, folder, header, netlist, vdd)
     print(f"untrimmed_n = {counts[MID_CODE]:.4f}")
@@ -92,8 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, KeyError, OSError, ValueError) as error:
-        print(f"gain_trim: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.run_script("gain_trim", main))

@@ -1,5 +1,7 @@
 """Measurements on Orcip's pulse trains: edges, rates, the straight-line fit and settling."""
 
+import sys
+
 LSB_A = 125e-9
 WINDOW_S = 16e-6
 FULL_COUNT = 60.0
@@ -45,6 +47,21 @@ def rising_edges(times, values, level):
             share = (level - before) / (after - before)
             edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return edges
+
+
+def edges_in_file(path, level):
+    """Rising edges of the waveform that ngspice's wrdata wrote: time and value columns."""
+    rows = read_table(path)
+    return rising_edges([row[0] for row in rows], [row[1] for row in rows], level)
+
+
+def run_script(name, main, *arguments):
+    """Exit code of a measurement script: 1, with the reason on stderr, where the data can't give its figures."""
+    try:
+        return main(*arguments)
+    except (MeasureError, KeyError, IndexError, OSError, ValueError) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        return 1
 
 
 def pulse_rate(edges, first, last):

@@ -19,8 +19,7 @@ def counts(folder, vdd):
         current = re.fullmatch(r"fire_(\d+)\.txt", os.path.basename(path))
         if not current:
             raise measure.MeasureError(f"{path}: no current in the name")
-        rows = measure.read_table(path)
-        edges = measure.rising_edges([row[0] for row in rows], [row[1] for row in rows], vdd / 2)
+        edges = measure.edges_in_file(path, vdd / 2)
         rate = measure.pulse_rate(edges, FIRST_PULSE, LAST_PULSE)
         found[int(current[1]) * 1e-9] = measure.count_of_rate(rate)
     if len(found) != POINTS:
@@ -42,8 +41,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except (measure.MeasureError, KeyError, IndexError, ValueError) as error:
-        print(f"rate_fit: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.run_script("rate_fit", main, sys.argv))

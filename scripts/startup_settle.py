@@ -13,8 +13,7 @@ RAMP_S = 10e-6
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    rows = measure.read_table(os.path.join(folder, "fire.txt"))
-    edges = measure.rising_edges([row[0] for row in rows], [row[1] for row in rows], vdd / 2)
+    edges = measure.edges_in_file(os.path.join(folder, "fire.txt"), vdd / 2)
     settle = measure.settle_time(edges, RAMP_S)
     final = sum(later - earlier for earlier, later in zip(edges[-11:], edges[-10:])) / 10
     print(f"settle_us = {settle * 1e6:.3f}")
@@ -24,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"startup_settle: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.run_script("startup_settle", main))

@@ -33,6 +33,7 @@ def test_rate_of_a_known_train():
     times, values = square_wave(period=500e-9, high=140e-9, count=12)
     edges = measure.rising_edges(times, values, 0.6)
     rate = measure.pulse_rate(edges, 2, 7)
+    assert measure.pulse_rate(edges, 7, 2 + 7) == pytest.approx(rate, rel=1e-6)
     assert rate == pytest.approx(2e6, rel=1e-3)
     assert measure.count_of_rate(rate) == pytest.approx(32.0, rel=1e-3)
 
@@ -121,11 +122,38 @@ def test_garbled_and_missing_tables_fail(tmp_path):
         measure.read_table(str(empty))
 
 
-def test_trim_candidates_follow_the_count():
+def test_trim_code_follows_the_count():
     # N at mid code 10 % high wants 10 % more charge: 55 units, code 13.
-    assert gain_trim.candidates(66.0) == [12, 13, 14]
-    assert gain_trim.candidates(54.0) == [2, 3, 4]
-    assert gain_trim.candidates(90.0) == [14, 15]
+    assert gain_trim.computed_code(66.0) == 13
+    assert gain_trim.computed_code(54.0) == 3
+    assert gain_trim.computed_code(90.0) == 15
+    assert gain_trim.computed_code(30.0) == 0
+
+
+def law(count_mid, offset=0.0):
+    """N of each code for a die whose N at mid code is count_mid: N = N8 x 50 / (42 + code)."""
+    return lambda code: count_mid * 50 / (42 + code) + offset
+
+
+@pytest.mark.parametrize("count_mid, best", [(66.0, 13), (54.0, 3), (61.3, 9), (58.9, 7)])
+def test_trim_search_finds_the_nearest_code(count_mid, best):
+    asked = []
+
+    def count_of(code):
+        asked.append(code)
+        return law(count_mid)(code)
+
+    counts = gain_trim.search(count_of)
+    assert gain_trim.choose(counts) == best
+    assert asked[0] == 8 and len(asked) == len(set(asked)) <= 3
+
+
+def test_trim_search_steps_towards_sixty_either_side():
+    # The law is off by a count, so the choice rests on the measured N of the neighbour.
+    high = gain_trim.search(law(66.0, offset=+1.2))
+    assert gain_trim.choose(high) == 14
+    low = gain_trim.search(law(66.0, offset=-1.2))
+    assert gain_trim.choose(low) == 12
 
 
 def test_trim_choice_either_order():
@@ -161,3 +189,21 @@ def test_rate_fit_fails_on_a_missing_point(tmp_path):
 def test_packet_units_match_their_generator():
     done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "packet_units.py"), "--check"], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+def test_startup_settle_on_a_written_wave(tmp_path):
+    times, values = square_wave(period=500e-9, high=140e-9, count=60, step=2e-9, start=9e-6)
+    write_wave(tmp_path / "fire.txt", times, values)
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "startup_settle.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["settle_us"]) == 0.0
+    assert float(figures["final_period_ns"]) == pytest.approx(500.0, rel=1e-3)
+
+
+def test_startup_settle_fails_without_its_wave(tmp_path):
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "startup_settle.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout

@@ -24,12 +24,44 @@ the membrane at a window end is carried into the next window.
 
 ## Results
 
-Every figure below is from the transistor-level schematic (no layout is drawn yet), at the
-corner named, with the bench conditions of the table further down. The runs are
-`signoff sim signoff/orcip.toml BENCH --corner CORNER` on the design as committed; the
-sign-off run of CI repeats all of them.
+The figures below come from one sign-off run, `signoff run signoff/orcip.toml` at commit
+0da49bc (2026-12-23), on the transistor-level schematic of every block; no layout is drawn
+yet. Each cell gives the worst figure at that corner. Later commits changed the benches' trim
+search (three codes instead of four, ten periods instead of twenty) and nothing in the
+circuit; CI repeats every run.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| inl | <= 0.5 LSB | 0.036 | 0.033 | 0.042 | linearity |
+| offset | <= 0.5 LSB | 0.052 | 0.049 | 0.092 | linearity |
+| gain_error at 0 / 27 / 85 C | <= 1.5 LSB | 0.24 / 0.28 / 0.36 | 0.56 / 0.51 / 0.41 | 0.17 / 0.14 / 0.10 | gain |
+| trim code chosen at 27 C (untrimmed N at 7.5 uA) | | 8 (59.72) | 3 (54.48) | 13 (66.13) | gain |
+| test_current, mean +- 3 sigma of 30 samples | 3.9 to 4.1 uA | 3.971 to 4.025 | 3.972 to 4.028 | 3.971 to 4.020 | testcurrent |
+| power at 7.5 uA | <= 130 uW | 90.6 | | | power |
+| convert_tt, code of the second window at 4.0 uA | 31 to 33 | 32 | | | convert |
+| convert, untrimmed | 26 to 38 | 32 | 29 | 35 | convert |
+| stability, phase margin (packet fired / at rest) | >= 60 deg | 80.7 / 75.2 | 88.1 / 78.3 | 73.7 / 69.3 | stability |
+| startup, settling after the supply ramp | <= 10 us | 0 | 0 | 0 | startup |
+| dnl, missing_codes, model_agreement, enob | | not built | | | model |
+| logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
+
+The project's own rows hold the plan's block budgets at every corner:
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| packet_width, charge at Tp against 0.8 Tp | <= 0.1 % | 0.034 % | slow |
+| packet_sum_step, SUM excursion | <= 100 mV | 84.3 mV | fast |
+| oneshot_tp | 110 to 170 ns | 137.8 to 139.1 ns | slow, tt |
+| oneshot_trearm | 15 to 30 ns | 18.4 to 22.2 ns | fast, slow |
+| oneshot_spacing | >= 125 ns | 156.5 ns | fast |
+| comparator_delay, 1 V/us ramp | <= 25 ns | 14.3 ns | slow |
+| itest_leakage, test mode off | <= 5 nA | 4.03 nA | fast |
+
+Other figures of the same run: VCM moves by at most 6.6 mV in the convert bench (fast); the
+integrator's OUT spans 0.42 to 0.71 V while converting 4.0 uA; the crossover of the loop is
+19.6 to 35.3 MHz; the IBIAS pin sits at 0.53 (slow), 0.70 (tt) and 0.90 V (fast). The largest
+current out of VREF during the start-up ramp is 455 to 791 uA: packets begin at about 7.5 us,
+before the ramp ends, and this is the recharge pulse of the bottom plates after a packet.
 
 ## Getting started
 
@@ -40,8 +72,8 @@ make convert   # the whole converter at typical, 4.0 uA, mid trim: prints the co
 make check     # what CI runs: the tests, then signoff run on every configuration
 ```
 
-`make convert` takes about 12 minutes on one core. `make check` takes about CHECK_TIME
-minutes on 8 cores. `bash .ci/run` installs the Python test runner, builds the counter and
+`make convert` takes about 12 minutes on one core. `make check` took 40 minutes on 8 cores
+in the run above. `bash .ci/run` installs the Python test runner, builds the counter and
 calls `make check`.
 
 The project needs ngspice 45 with its Icarus Verilog bridge (ivlng), Icarus Verilog 13, the
