@@ -62,6 +62,8 @@ integrator's OUT spans 0.42 to 0.71 V while converting 4.0 uA; the crossover of 
 19.6 to 35.3 MHz; the IBIAS pin sits at 0.53 (slow), 0.70 (tt) and 0.90 V (fast). The largest
 current out of VREF during the start-up ramp is 455 to 791 uA: packets begin at about 7.5 us,
 before the ramp ends, and this is the recharge pulse of the bottom plates after a packet.
+Before the first packet VREF supplies 0.30 uA on average from 0 to 5 us at tt (a later
+`signoff sim` of the startup bench), which is the bottom plates following the ramp.
 
 ## Getting started
 
