@@ -24,11 +24,10 @@ the membrane at a window end is carried into the next window.
 
 ## Results
 
-The figures below come from one sign-off run, `signoff run signoff/orcip.toml` at commit
-0da49bc (2026-12-23), on the transistor-level schematic of every block; no layout is drawn
-yet. Each cell gives the worst figure at that corner. Later commits changed the benches' trim
-search (three codes instead of four, ten periods instead of twenty) and nothing in the
-circuit; CI repeats every run.
+The figures below come from the sign-off run of `bash .ci/run` on a fresh clone at commit
+e5e039c (2026-12-24), on the transistor-level schematic of every block; no layout is drawn
+yet. Each cell gives the worst figure at that corner. The verdict of that run is
+`SIGNOFF OPEN`: every row that has its bench is met, and the rest stand in `signoff/pending`.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -41,7 +40,7 @@ circuit; CI repeats every run.
 | convert_tt, code of the second window at 4.0 uA | 31 to 33 | 32 | | | convert |
 | convert, untrimmed | 26 to 38 | 32 | 29 | 35 | convert |
 | stability, phase margin (packet fired / at rest) | >= 60 deg | 80.7 / 75.2 | 88.1 / 78.3 | 73.7 / 69.3 | stability |
-| startup, settling after the supply ramp | <= 10 us | 0 | 0 | 0 | startup |
+| startup, settling after the supply ramp (0: settled before the ramp ended) | <= 10 us | 0 | 0 | 0 | startup |
 | dnl, missing_codes, model_agreement, enob | | not built | | | model |
 | logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
 
@@ -62,8 +61,8 @@ integrator's OUT spans 0.42 to 0.71 V while converting 4.0 uA; the crossover of 
 19.6 to 35.3 MHz; the IBIAS pin sits at 0.53 (slow), 0.70 (tt) and 0.90 V (fast). The largest
 current out of VREF during the start-up ramp is 455 to 791 uA: packets begin at about 7.5 us,
 before the ramp ends, and this is the recharge pulse of the bottom plates after a packet.
-Before the first packet VREF supplies 0.30 uA on average from 0 to 5 us at tt (a later
-`signoff sim` of the startup bench), which is the bottom plates following the ramp.
+Before the first packet, from 0 to 5 us, VREF supplies 0.05 to 0.30 uA on average, which is
+the bottom plates following the ramp.
 
 ## Getting started
 
@@ -74,7 +73,7 @@ make convert   # the whole converter at typical, 4.0 uA, mid trim: prints the co
 make check     # what CI runs: the tests, then signoff run on every configuration
 ```
 
-`make convert` takes about 12 minutes on one core. `make check` took 40 minutes on 8 cores
+`make convert` takes about 12 minutes on one core. `make check` took 31 minutes on 8 cores
 in the run above. `bash .ci/run` installs the Python test runner, builds the counter and
 calls `make check`.
 
