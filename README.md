@@ -73,7 +73,7 @@ make convert   # the whole converter at typical, 4.0 uA, mid trim: prints the co
 make check     # what CI runs: the tests, then signoff run on every configuration
 ```
 
-`make convert` takes about 12 minutes on one core. `make check` took 31 minutes on 8 cores
+`make convert` took 15 minutes of one core in the CI run (about 12 on an idle machine). `make check` took 31 minutes on 8 cores
 in the run above. `bash .ci/run` installs the Python test runner, builds the counter and
 calls `make check`.
 
