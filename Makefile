@@ -34,7 +34,7 @@ pending:
 
 check: test signoff pending
 
-# test current against SUM from 0.40 to 0.70 V at the slow corner, recorded in doc/
+# test current against SUM from 0.40 to 0.70 V at the slow corner, and its leakage when off
 sweep-itest:
 	$(SIGNOFF) sim signoff/orcip.toml itest_sweep --corner slow --out build/sweep-itest
 

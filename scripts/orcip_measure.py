@@ -106,6 +106,13 @@ def linearity(currents_a, counts):
             "gain": slope, "worst_point": max(range(len(xs)), key=lambda i: abs(residuals[i]))}
 
 
+def final_period(edges, tail=10):
+    """Mean of the last tail periods of a pulse train."""
+    if len(edges) < tail + 1:
+        raise MeasureError(f"{len(edges)} pulses, {tail + 1} needed for a final period")
+    return (edges[-1] - edges[-tail - 1]) / tail
+
+
 def settle_time(edges, start, tolerance=0.01, tail=10):
     """Time after start from which every period stays within tolerance of the final period.
 
@@ -114,7 +121,7 @@ def settle_time(edges, start, tolerance=0.01, tail=10):
     periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
     if len(periods) < 2 * tail:
         raise MeasureError(f"{len(periods)} periods, {2 * tail} needed for a final value")
-    final = sum(periods[-tail:]) / tail
+    final = final_period(edges, tail)
     settled = edges[0]
     for index, period in enumerate(periods):
         if abs(period - final) > tolerance * final:

@@ -15,7 +15,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     edges = measure.edges_in_file(os.path.join(folder, "fire.txt"), vdd / 2)
     settle = measure.settle_time(edges, RAMP_S)
-    final = sum(later - earlier for earlier, later in zip(edges[-11:], edges[-10:])) / 10
+    final = measure.final_period(edges)
     print(f"settle_us = {settle * 1e6:.3f}")
     print(f"final_period_ns = {final * 1e9:.2f}")
     print(f"pulses = {len(edges)}")
