@@ -5,7 +5,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl convert test check signoff pending sweep-itest clean
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/orcip_*.py))
+
+.PHONY: all rtl layout convert test check signoff pending sweep-itest clean
 
 all: rtl
 
@@ -15,6 +19,12 @@ build/rtl/orcip_counter.vvp: rtl/orcip_counter.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# the drawn blocks: one KLayout script a block, each writing its GDS and its PNG
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/sg13g2.py
+	$(KLAYOUT) $<
+
 # whole converter at typical, 4.0 uA, mid trim
 convert: rtl
 	$(SIGNOFF) sim signoff/orcip.toml convert --corner tt --out build/convert
@@ -23,7 +33,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the verdict is the last line of each
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -3,7 +3,9 @@
 // domain sees at most one bit in motion. Every 64 clock cycles (1024 in test mode) we take the
 // difference of the synchronised count from the one at the last window end, and give it out
 // saturated to 63 (1023) with valid high for a cycle. Nothing is cleared between windows, so the
-// residue of a pulse that straddles a window end is carried into the next code.
+// residue of a pulse that straddles a window end is carried into the next code. A change of the
+// test pin takes effect at a window end, and test_en follows one cycle later, so that the valid
+// code of the last window before the change still goes out with the mode it was counted in.
 `timescale 1ns / 1ps
 
 module orcip_counter (
@@ -68,8 +70,9 @@ module orcip_counter (
   logic                 window_end;
   logic [CountBits-1:0] count, previous, delta;
   logic                 primed;
+  logic                 mode;
 
-  assign last_cycle = test_en ? 10'd1023 : 10'd63;
+  assign last_cycle = mode ? 10'd1023 : 10'd63;
   assign window_end = (cycle == last_cycle);
   assign count      = gray_to_binary(gray_sync);
   assign delta      = count - previous;
@@ -79,21 +82,23 @@ module orcip_counter (
       cycle    <= '0;
       previous <= '0;
       primed   <= 1'b0;
+      mode     <= 1'b0;
       test_en  <= 1'b0;
       code     <= '0;
       valid    <= 1'b0;
     end else begin
-      valid <= 1'b0;
+      valid   <= 1'b0;
+      test_en <= mode;
       if (window_end) begin
         cycle    <= '0;
         previous <= count;
         // The window that follows a reset or a change of mode is not given out: its start was
         // not a window end of the same mode.
-        primed   <= (test_sync[1] == test_en);
-        test_en  <= test_sync[1];
+        primed   <= (test_sync[1] == mode);
+        mode     <= test_sync[1];
         if (primed) begin
           valid <= 1'b1;
-          if (test_en) code <= (delta > 12'd1023) ? 10'd1023 : delta[9:0];
+          if (mode) code <= (delta > 12'd1023) ? 10'd1023 : delta[9:0];
           else code <= (delta > 12'd63) ? 10'd63 : delta[9:0];
         end
       end else begin
