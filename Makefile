@@ -9,7 +9,10 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/orcip_*.py))
 
-.PHONY: all rtl layout convert test check signoff pending sweep-itest clean
+SWEEPS := sweeps/orcip_sweeps.toml
+CROSSINGS := ss_cold_bcs,ff_hot_low_bcs,ff_hot_low_wcs,ff_hot_wcs
+
+.PHONY: all rtl layout rules convert test check signoff pending sweep-itest crossings step overload clean
 
 all: rtl
 
@@ -24,6 +27,10 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py layout/sg13g2.py
 	$(KLAYOUT) $<
+
+# LU.b part by part and the wide-line spacings on every drawn block
+rules: layout
+	$(PYTHON) layout/rules.py $(LAYOUTS)
 
 # whole converter at typical, 4.0 uA, mid trim
 convert: rtl
@@ -42,11 +49,23 @@ signoff: rtl layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: test signoff pending
+check: test rules signoff pending
 
 # test current against SUM from 0.40 to 0.70 V at the slow corner, and its leakage when off
 sweep-itest:
 	$(SIGNOFF) sim signoff/orcip.toml itest_sweep --corner slow --out build/sweep-itest
+
+# each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+crossings: rtl layout
+	$(SIGNOFF) sim $(SWEEPS) comparator oneshot packet stability testcurrent --corner $(CROSSINGS) --out build/crossings
+
+# zero input with a 3 sigma OTA offset, then a step to 0.5 uA at a window start
+step: rtl
+	$(SIGNOFF) sim $(SWEEPS) step --corner tt_trimmed,slow_trimmed,fast_trimmed --out build/step
+
+# 1.75 x full scale for a window, then back to 4.0 uA at a window start
+overload: rtl
+	$(SIGNOFF) sim $(SWEEPS) overload --corner tt_trimmed,slow_trimmed,fast_trimmed --out build/overload
 
 clean:
 	rm -rf build

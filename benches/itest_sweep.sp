@@ -1,10 +1,11 @@
-Orcip test current against the membrane voltage, SUM swept from 0.40 to 0.70 V, and its leakage when off
-xbias vdd 0 ibias ten ib_ota ib_cmp ib_os ib_pkt itest orcip_bias
+Orcip test current against the membrane voltage, SUM swept from 0.40 to 0.70 V, its leakage when off, and the keep-alive
+xbias vdd 0 ibias ten ib_ota ib_cmp ib_os ib_pkt itest ikeep orcip_bias
 vdd vdd 0 {vdd}
 vten ten 0 {vdd}
 ibias ibias 0 1u
 rbias ibias 0 1g
 vsum itest 0 0.55
+vkeep ikeep 0 0.55
 
 * the blocks' input diodes
 xl1 ib_ota ib_ota 0 0 sg13_lv_nmos w=2u l=2u ng=1
@@ -25,6 +26,8 @@ meas dc itest_max_ua max itest_ua
 alter vten 0
 op
 let itest_off_na = i(vsum) * 1e9
+let keepalive_na = i(vkeep) * 1e9
 print itest_off_na
+print keepalive_na
 .endc
 .end

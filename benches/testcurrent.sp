@@ -1,5 +1,5 @@
 Orcip test current: bias block ITEST into the integrator's SUM
-xbias vdd 0 ibias ten ib_ota ib_cmp ib_os ib_pkt itest orcip_bias
+xbias vdd 0 ibias ten ib_ota ib_cmp ib_os ib_pkt itest sum orcip_bias
 xint vdd 0 ib_ota vcm sum out out orcip_integrator
 vdd vdd 0 {vdd}
 vten ten 0 {vdd}

@@ -1,5 +1,5 @@
-* Orcip bias: cascoded PMOS mirror from the IBIAS sink, 1 uA to each block, switched 4 uA test current
-.subckt orcip_bias VDD VSS IBIAS TESTEN IB_OTA IB_CMP IB_OS IB_PKT ITEST
+* Orcip bias: cascoded PMOS mirror from the IBIAS sink, 1 uA to each block, switched 4 uA test current, 20 nA keep-alive
+.subckt orcip_bias VDD VSS IBIAS TESTEN IB_OTA IB_CMP IB_OS IB_PKT ITEST IKEEP
 * reference: four 42 um2 units of 0.25 uA, gates on the pin (wide-swing cascode)
 xr1 sr IBIAS VDD VDD sg13_lv_pmos w=3u l=14u ng=1
 xr2 sr IBIAS VDD VDD sg13_lv_pmos w=3u l=14u ng=1
@@ -39,4 +39,11 @@ xa2 na na VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 xa3 VC na VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 * cascode gate diode: Vsg about 0.2 V above the cascodes' for the units' drain
 xa4 VC VC VDD VDD sg13_lv_pmos w=1u l=12u ng=1
+
+* keep-alive into SUM: a zero or reversed net input would rail OUT high, where nothing fires,
+* and the first code after a step would read 2 LSB low. 20 nA outweighs the 3 sigma OTA offset
+* over the sensor's 1 MOhm (5.4 nA), so the loop always fires and OUT stays in its band.
+* Two 0.4 um x 14 um units in series on the reference gate: 1/15 of a 0.25 uA unit.
+xka1 ka IBIAS VDD VDD sg13_lv_pmos w=0.4u l=14u ng=1
+xka2 IKEEP IBIAS ka VDD sg13_lv_pmos w=0.4u l=14u ng=1
 .ends orcip_bias

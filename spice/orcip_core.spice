@@ -1,6 +1,6 @@
 * Orcip analog core: the five blocks joined, with estimated wire loads between them
 .subckt orcip_core VDD VSS IBIAS VCM VRST VREF VTH IIN TESTEN TRIM0 TRIM1 TRIM2 TRIM3 FIRE OUT
-xbias VDD VSS IBIAS TESTEN ib_ota ib_cmp ib_os ib_pkt IIN orcip_bias
+xbias VDD VSS IBIAS TESTEN ib_ota ib_cmp ib_os ib_pkt IIN IIN orcip_bias
 * FB joins OUT here; the stability bench breaks the loop between them on its own copy
 xint VDD VSS ib_ota VCM IIN OUT OUT orcip_integrator
 xcmp VDD VSS ib_cmp VTH OUT cmp orcip_comparator
