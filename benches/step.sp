@@ -8,13 +8,13 @@ xcore vdd vss ibias vcm vrst vref vth iin testen trim0 trim1 trim2 trim3 fire ou
 * The OTA's 3 sigma offset of 5.4 mV over the sensor's 1 MOhm draws 5.4 nA out of SUM.
 ioffset iin vcm 5.4n
 
-* A 2 uA burst for the first microsecond takes OUT below VTH once, and the packet leaves OUT
-* at the top of its band, the worst state in which zero input leaves the loop. Then zero input
-* until tstep, the start of the second window after reset (the first one given out), and
-* 0.5 uA from there.
-istep vcm iin pwl(0 2u 1u 2u 1.001u 0 {tstep} 0 {tstep + 1n} 0.5u)
+* 0.5 uA from tstep, the start of the second window after reset (the first one given out)
+istep vcm iin pwl(0 0 {tstep} 0 {tstep + 1n} 0.5u)
 
-.ic v(out)=0.7 v(iin)=0.55
+* At zero input the keep-alive leaves OUT between VTH and the top of a packet's step, about
+* 0.76 V, and the step finds the loop at its worst where OUT stands at that top. OUT starts
+* at 0.80 V and falls by about 40 mV at the keep-alive's rate before tstep.
+.ic v(out)=0.80 v(iin)=0.55
 
 .save v(fire) v(out) v(vdd) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 .control
@@ -29,7 +29,6 @@ meas tran b4 find v(c4) when v(valid)=$&half fall=1
 meas tran b5 find v(c5) when v(valid)=$&half fall=1
 meas tran tvalid when v(valid)=$&half rise=1
 meas tran out_at_step find v(out) at=16.5u
-meas tran rest_pulse when v(fire)=$&half rise=1
 meas tran first_after_step when v(fire)=$&half rise=1 from=16.5u
 
 let code_first = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half) + 16 * (b4 gt half) + 32 * (b5 gt half)
@@ -40,7 +39,5 @@ print code_first
 print window_end_us
 print out_at_step_v
 print first_pulse_us
-let rest_pulse_us = rest_pulse * 1e6
-print rest_pulse_us
 .endc
 .end
