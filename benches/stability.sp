@@ -44,9 +44,10 @@ xwout out vss cparasitic c=25f
 xwib ib vss cparasitic c=15f
 
 * Cf is the only feedback, so the operating point comes from a bench-only resistor
-* across it. At 10 MOhm it is four orders above Cf's 1 kOhm at crossover and leaves the
-* loop gain untouched above a few kHz, while OUT moves only 11 times the OTA's offset.
-rhold sum fb 10meg
+* across it. At 1 MOhm it is three orders above Cf's 1 kOhm at crossover and leaves the
+* loop gain untouched above some tens of kHz. The keep-alive's 20 nA through it puts OUT
+* 20 mV below SUM, and OUT moves twice the OTA's offset, so OUT stays in its band.
+rhold sum fb 1meg
 
 * break point: vprobe in series (FB = OUT + v), iprobe into FB
 vprobe fb out dc 0 ac 0
@@ -73,7 +74,7 @@ csensor2 sum2 vcm2 2p
 xwsum2 sum2 vss cparasitic c=60f
 xwout2 out2 vss cparasitic c=25f
 xwib2 ib2 vss cparasitic c=15f
-rhold2 sum2 fb2 10meg
+rhold2 sum2 fb2 1meg
 
 vprobe2 fb2 out2 dc 0 ac 0
 iprobe2 0 fb2 dc 0 ac 0
@@ -121,7 +122,7 @@ meas ac rest_phase_deg find loop2_deg at=rest_crossover_hz
 meas ac rest_gain_db find loop2_db at=10
 meas ac ota_gain_db find ota_db at=10
 
-* The loop's gain at 10 Hz is the OTA's less the 21 dB that rhold and the sensor's
+* The loop's gain at 10 Hz is the OTA's less the 6 dB that rhold and the sensor's
 * 1 MOhm divide away. The OTA's own gain is printed as ota_gain_db.
 let phase_margin_deg = 180 + fired_phase_deg
 let crossover_mhz = fired_crossover_hz/1e6

@@ -104,3 +104,63 @@ names the bench or run that covers the finding in this project.
      - Faults aim at test_current, the one-shot's figure in the model, one block's LVS and
        the logic bench.
      - ``.ci/run`` prints the time of each stage.
+
+Review of the first cut
+=======================
+
+The landed first cut was reviewed once by a reviewer who had no part in it. The reviewer read
+the specification, the plan and the netlists, benches, counter and sign-off configuration,
+ran the one-shot, packet, stability and test-current benches at three crossings, and ran an
+Icarus bench of its own around the counter. The whole-core benches were not run in that
+review. R17 comes from a clean-clone run of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - serious
+     - With fire at 2 MHz, the last normal window before test mode came out as a valid code
+       32 with test_en already high, and the last test window as code 512 with test_en
+       already low, because valid and test_en were registered on the same window-end edge.
+     - The counter keeps the window's mode in its own register, and test_en follows it one
+       clock later, after the valid of the last window of the old mode.
+     - ``tests/rtl/counter_modes_tb.sv`` (run by ``make test``): fire at 2 and 3 MHz, test
+       mode entered and left in mid-window and at a window end, every valid code checked
+       against its mode. The first cut's counter fails it with 8 misses.
+   * - R14
+     - serious
+     - The packet bench ran only at mid code, but the fast corner trims to code 13 and a bcs
+       die to 15, whose larger fall current moves SUM more: 101.9 mV at ff, 1.08 V, 85 C,
+       code 15, over the 100 mV budget, and OUT down to 0.387 V.
+     - The packet bench runs at code 15 and at the code that trims its packet to 2 pC; the
+       base group's fall current is lower.
+     - Rows packet_width and packet_sum_step take the worst of both codes at every corner.
+   * - R15
+     - minor
+     - One-shot Tp of 114.2 ns (ss, bcs passives) and 166.9 ns (ff, wcs passives) at two
+       crossings against 110 to 170 ns; the extracted ramp wiring adds about 2 %.
+     - The ramp capacitor is sized once the one-shot's wiring is extracted.
+     - ``make crossings`` on the extracted one-shot, and the one-shot's own configuration.
+   * - R16
+     - serious
+     - A zero or reversed net current (the OTA's offset over the sensor's 1 MOhm) rails OUT
+       high, where nothing fires, and the first code after a step up to 0.5 uA reads about
+       2 LSB low.
+     - A keep-alive current of about 20 nA into SUM from the bias block, so that the net
+       current at zero input stays positive and OUT stays in its band (reviewed below).
+     - ``make step``: zero input with a 3 sigma offset current out of SUM, OUT at the top of
+       its band, then 0.5 uA from a window start; results in README.
+   * - R17
+     - minor
+     - A clean-clone CI of the first cut took 89 CPU-minutes on 8 cores; the drawn blocks,
+       the extracted core, the model, the logic and the flow would more than double it, and
+       CI may run on 2 cores within 120 minutes.
+     - 150 CPU-minutes for the whole run, printed by ``.ci/run``; records as short as their
+       accuracy allows.
+     - ``.ci/run`` prints the wall and CPU time of each stage and the total.

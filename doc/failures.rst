@@ -64,3 +64,32 @@ with steps limited to 1 ns, or with ``trtol=1``, gave one pulse, so the latch wa
 the integration step across the sharp armed edge, not by the circuit. The whole-core decks
 now limit the step to 1 ns and every simulation runs with ``trtol=1``. The trapezoidal rule
 made the same fault worse, with point-to-point ringing on the logic nodes, and is not used.
+
+Comparator too slow once drawn
+------------------------------
+The first drawn comparator met every rule and matched its schematic, but its delay on the
+1 V/us ramp was 29.8 to 31.6 ns against 25 ns (14 ns on the schematic). Every net that spans
+more than one routing channel was joined by a Metal3 spine at the far left of the block, so
+the tracks of the first stage's output (x) and of the second stage (y) ran the width of the
+block: 12 and 20 fF on nodes that a 1 to 2 uA current swings. The spines now stand in the
+middle of each net's pins, the wiring fell from 62 to 34 fF, and the extracted delay is 18.6
+to 20.3 ns.
+
+First code after a step from zero reads low
+-------------------------------------------
+With a zero or slightly reversed net input, as a 3 sigma OTA offset over the sensor's
+1 MOhm gives, OUT ramps up to the OTA's rail, where the comparator never fires. After a step
+to 0.5 uA, OUT first has to fall from the rail to VTH, about 4 pC or two packets, so the
+first window read about 2 LSB low. The bias block now sources a keep-alive of about 20 nA
+into SUM, more than the 5.4 nA that the 3 sigma offset draws, so the loop keeps firing at
+zero input and OUT stays in its band. It adds about 0.17 LSB of offset.
+
+Stored charge after an overload
+-------------------------------
+At 14 uA the loop removes at most its maximum pulse rate times 2 pC, about 8.8 uA, so OUT
+falls to the OTA's lower rail (-45 mV at tt) and SUM rises 0.14 V above VCM. That charge,
+about 5 pC, is still on Cf and the sensor when the input returns, and it is counted in the
+next window: the first full window after the return to 4.0 uA reads 37 at tt instead of 31 to
+33. A clamp that held OUT just below VTH would bound it, but a passive device cannot both
+carry the 7 uA excess a little below VTH and leak less than a nanoampere at VTH - 0.05 V
+during each packet's dip, because its current changes only tenfold per 85 mV. This is open.
