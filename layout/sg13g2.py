@@ -95,6 +95,8 @@ def picture(gds, png, width=640):
     properties = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
     if os.path.exists(properties):
         view.load_layer_props(properties)
+    # the PCells' device names would bury the picture, so no text is drawn
+    view.set_config("text-visible", "false")
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.max_hier()
