@@ -5,6 +5,9 @@ xdut vdd 0 ib in fire orcip_oneshot
 vdd vdd 0 pwl(0 0 100n {vdd})
 iib vdd ib 1u
 rib ib 0 1g
+* the IB wire from the bias block, as in the stability bench; a bare IB node (device
+* capacitance only) stopped the power-up run with 'timestep too small' at node ibb
+xwib ib 0 cparasitic c=15f
 
 * comparator stand-in: idle, a 30 ns pulse at 2 us, then held high from 3 to 4.2 us
 vin insrc 0 pwl(0 0 2u 0 2.001u {vdd} 2.031u {vdd} 2.032u 0 3u 0 3.001u {vdd} 4.2u {vdd} 4.201u 0)
@@ -21,10 +24,12 @@ xupa vdda 0 iba 0 firea orcip_oneshot
 vdda vdda 0 pwl(0 0 10u {vdd})
 iiba vdda iba pwl(0 0 10u 1u)
 riba iba 0 1g
+xwiba iba 0 cparasitic c=15f
 xupb vddb 0 ibb inb fireb orcip_oneshot
 vddb vddb 0 pwl(0 0 10u {vdd})
 iibb vddb ibb pwl(0 0 10u 1u)
 ribb ibb 0 1g
+xwibb ibb 0 cparasitic c=15f
 rinb vddb inb 100
 
 .save v(vdd) v(in) v(fire) i(vdd) v(firea) v(fireb) v(vdda) v(xupa.armed)

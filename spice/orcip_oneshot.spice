@@ -9,8 +9,10 @@ xmb IB IB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 xmr1 ramp1 fire_t VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * sink 1 uA, one unit of the diode; its drain never leaves saturation, so no step reaches IB
 xms1 ramp1 IB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
-* ramp cap: 140 ns at 1 uA over VDD/2, so the corners' cap and supply cancel
-xc1 ramp1 VSS cap_cmim w=12.3u l=12.3u
+* ramp cap: about 140 ns at 1 uA over VDD/2, so the corners' cap and supply cancel; 11.75 um
+* (209 fF) with the drawn ramp wiring (10 fF) centres Tp in 110 to 170 ns at the corners and
+* at the crossings of supply, process and passives
+xc1 ramp1 VSS cap_cmim w=11.75u l=11.75u
 
 * pulse end: threshold near VDD/2; long and narrow for a small crowbar on the slow ramp
 xm1p end1 ramp1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
