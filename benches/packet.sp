@@ -1,8 +1,19 @@
-packet: effective charge, SUM step and sensor loss with the integrator at 7.5 uA
+packet: charge, width dependence, SUM step and injection with the integrator at 7.5 uA
+
+* Runs code 15 (the largest fall current) and the code that trims this corner's packet to
+* 2 pC, computed as scripts/gain_trim.py does from Q(code 8) measured here. Each code runs at
+* its own balancing period, once at Tp and once at 0.8 Tp; the trimmed code runs once more
+* with VREF at 0.90 V, so that dQ/dVREF gives the capacitance and Q - C x VREF the charge
+* that the switches inject into SUM.
 
 .param tp = 140n
 .param per = {2e-12/7.5e-6}
 .param tdel = 30n
+.param vref = 1.0
+.param tb0 = 0
+.param tb1 = 0
+.param tb2 = 0
+.param tb3 = 1
 
 vdd vdd 0 {vdd}
 vpvdd vdd pvdd 0
@@ -12,8 +23,14 @@ vvcm vcms 0 {0.55 + 0}
 rvcm vcms vcm 100
 vvrst vrsts 0 {0.55 + 0}
 rvrst vrsts vrst 100
-vvref vrefs 0 {1.0 + 0}
+vvref vrefs 0 {vref}
 rvref vrefs vref 100
+
+* trim code, one bit a pin
+vt0 trim0 0 {vdd*tb0}
+vt1 trim1 0 {vdd*tb1}
+vt2 trim2 0 {vdd*tb2}
+vt3 trim3 0 {vdd*tb3}
 
 * one 1 uA into each IB
 iibi vdd ibi 1u
@@ -21,12 +38,12 @@ ribi ibi 0 1g
 iibp vdd ibp 1u
 ribp ibp 0 1g
 
-* sensor at 7.5 uA; the first run sets the packet period that balances it
+* sensor at 7.5 uA; the period follows the packet so that the loop is balanced
 isens vcm sum 7.5u
 rsens sum vcm 1meg
 csens sum vcm 2p
 
-* FIRE: 50% width tp, 1 ns edges through 100 Ohm
+* FIRE: width tp, 1 ns edges through 100 Ohm
 vfire fires 0 pulse(0 {vdd} {tdel} 1n 1n {tp - 1n} {per})
 rfire fires fire 100
 
@@ -37,63 +54,128 @@ shold out sum hold 0 swhold
 
 xint vdd 0 ibi vcm sum out out orcip_integrator
 vpsum sum psum 0
-xpkt pvdd 0 ibp fire vref vrst psum 0 0 0 vdd orcip_packet
+xpkt pvdd 0 ibp fire vref vrst psum trim0 trim1 trim2 trim3 orcip_packet
 
-.save v(sum) v(vcm) v(out) v(vdd) i(vpsum) i(vpvdd)
+.save v(sum) v(vcm) v(vrst) v(out) v(vdd) i(vpsum) i(vpvdd)
 
 .control
-* first run: the period at which 7.5 uA balances this packet, as the loop would set it
+* Vectors made before the first analysis live in the constants plot and are seen by every run.
 let per = 2e-12/7.5e-6
 let t1 = 20e-9 + per
 let t2 = t1 + 2*per
 let tstop = t2 + 10e-9
+let q8_pc = 0
+let trim_code = 0
+let c = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let b3 = 0
+let codes = vector(2)
+let qt = vector(2)
+let qw = vector(2)
+let step = vector(2)
+let olow = vector(2)
+let opeak = vector(2)
+let qsens = vector(2)
+let pwr = vector(2)
+let c_ref_pf = 0
+let q_inject_fc = 0
+
+* Q(code 8) from packets 2 and 3 at the period of 2 pC, and the code it asks for
 tran 0.2n $&tstop
 meas tran q0 integ i(vpsum) from=$&t1 to=$&t2
-let per = q0/2/7.5e-6
-alterparam per = $&per
-reset
-
-* packets 4 to 8 at Tp
-let t1 = 20e-9 + 3*per
-let t2 = t1 + 5*per
-let tstop = t2 + 10e-9
-tran 0.2n $&tstop
-meas tran qa integ i(vpsum) from=$&t1 to=$&t2
-let dsum = v(sum) - v(vcm)
-meas tran smax max dsum from=$&t1 to=$&t2
-meas tran smin min dsum from=$&t1 to=$&t2
-meas tran opk max v(out) from=$&t1 to=$&t2
-meas tran omin min v(out) from=$&t1 to=$&t2
-meas tran qs integ dsum from=$&t1 to=$&t2
-meas tran ivdd avg i(vpvdd) from=$&t1 to=$&t2
-meas tran vdda avg v(vdd) from=$&t1 to=$&t2
-set s_q = $&qa
-set s_step = $&smax
-set s_stepn = $&smin
-set s_opk = $&opk
-set s_olow = $&omin
-set s_qsens = $&qs
-set s_pwr = $&ivdd
-set s_vdd = $&vdda
-
-* the same packets at 0.8 Tp
-alterparam tp = 112n
-reset
-tran 0.2n $&tstop
-meas tran qb integ i(vpsum) from=$&t1 to=$&t2
-
-let q_pc = $s_q/5*1e12
-let q_short_pc = qb/5*1e12
-let q_width_pct = abs(100*(q_pc - q_short_pc)/q_pc)
-let sum_step_mv = 1e3*$s_step
-if -$s_stepn > $s_step
-  let sum_step_mv = -1e3*$s_stepn
+let q8_pc = q0/2*1e12
+let trim_code = floor(50*2/q8_pc - 42 + 0.5)
+if trim_code > 15
+  let trim_code = 15
 end
-let out_peak_v = $s_opk
-let out_low_v = $s_olow
-let q_sensor_fc = abs($s_qsens/5/1e6*1e15)
-let pkt_power_uw = 1e6*$s_pwr*$s_vdd
-let period_ns = per*1e9
-print q_pc q_short_pc q_width_pct sum_step_mv out_peak_v out_low_v q_sensor_fc pkt_power_uw period_ns
+if trim_code < 0
+  let trim_code = 0
+end
+let codes[0] = 15
+let codes[1] = trim_code
+
+* per code (0: code 15, 1: trim code): charge at Tp and 0.8 Tp over packets 3 to 5
+foreach k 0 1
+  let c = codes[$k]
+  let b3 = floor(c/8)
+  let b2 = floor((c - 8*b3)/4)
+  let b1 = floor((c - 8*b3 - 4*b2)/2)
+  let b0 = c - 8*b3 - 4*b2 - 2*b1
+  let per = q8_pc*1e-12*(42 + c)/50/7.5e-6
+  let t1 = 20e-9 + 2*per
+  let t2 = t1 + 3*per
+  let tstop = t2 + 10e-9
+  alterparam tb0 = $&b0
+  alterparam tb1 = $&b1
+  alterparam tb2 = $&b2
+  alterparam tb3 = $&b3
+  alterparam per = $&per
+  alterparam tp = 140n
+  reset
+  tran 0.2n $&tstop
+  meas tran qa integ i(vpsum) from=$&t1 to=$&t2
+  let dsum = v(sum) - v(vcm)
+  meas tran smax max dsum from=$&t1 to=$&t2
+  meas tran smin min dsum from=$&t1 to=$&t2
+  meas tran opk max v(out) from=$&t1 to=$&t2
+  meas tran omin min v(out) from=$&t1 to=$&t2
+  meas tran qs integ dsum from=$&t1 to=$&t2
+  meas tran ivdd avg i(vpvdd) from=$&t1 to=$&t2
+  meas tran vdda avg v(vdd) from=$&t1 to=$&t2
+  let qt[$k] = qa/3*1e12
+  let step[$k] = 1e3*smax
+  if -smin > smax
+    let step[$k] = -1e3*smin
+  end
+  let olow[$k] = omin
+  let opeak[$k] = opk
+  let qsens[$k] = abs(qs/3/1e6*1e15)
+  let pwr[$k] = 1e6*ivdd*vdda
+  alterparam tp = 112n
+  reset
+  tran 0.2n $&tstop
+  meas tran qb integ i(vpsum) from=$&t1 to=$&t2
+  let qw[$k] = abs(100*(qt[$k] - qb/3*1e12)/qt[$k])
+end
+
+* the trimmed code again with VREF at 0.90 V, at the period that balances it
+let per = 0.9*qt[1]*1e-12/7.5e-6
+let t1 = 20e-9 + 2*per
+let t2 = t1 + 3*per
+let tstop = t2 + 10e-9
+alterparam per = $&per
+alterparam tp = 140n
+alterparam vref = 0.9
+reset
+tran 0.2n $&tstop
+meas tran qv integ i(vpsum) from=$&t1 to=$&t2
+meas tran vsr avg v(sum) from=$&t2 to=$&tstop
+meas tran vrr avg v(vrst) from=$&t2 to=$&tstop
+let c_ref_pf = (qt[1] - qv/3*1e12)/0.1
+let q_inject_fc = 1e3*(qt[1] - c_ref_pf*1.0)
+* C x (V_SUM - V_VRST) at rest is the part that the integrator's offset sets; the rest is the switches'
+let sum_rest_mv = 1e3*(vsr - vrr)
+let q_switch_fc = q_inject_fc - c_ref_pf*sum_rest_mv
+
+let q_pc_c15 = qt[0]
+let q_width_pct_c15 = qw[0]
+let sum_step_mv_c15 = step[0]
+let out_low_v_c15 = olow[0]
+let q_pc_trim = qt[1]
+let q_width_pct_trim = qw[1]
+let sum_step_mv_trim = step[1]
+let out_low_v_trim = olow[1]
+let q_width_pct = vecmax(qw)
+let sum_step_mv = vecmax(step)
+let out_low_v = vecmin(olow)
+let out_peak_v = vecmax(opeak)
+let q_sensor_fc = vecmax(qsens)
+let pkt_power_uw = vecmax(pwr)
+print q8_pc trim_code q_pc_c15 q_width_pct_c15 sum_step_mv_c15 out_low_v_c15
+print q_pc_trim q_width_pct_trim sum_step_mv_trim out_low_v_trim
+print q_width_pct sum_step_mv out_low_v out_peak_v q_sensor_fc pkt_power_uw
+print c_ref_pf q_inject_fc sum_rest_mv q_switch_fc
 .endc
 .end

@@ -32,12 +32,12 @@ xna out a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small logic
 xnb out b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small logic
 .ends packet_nor2
 
-* Output falls at the mirrored 4 uA into ~10 fF, rises at full strength.
+* Output falls at the mirrored 8 uA into ~20 fF (6 fF here, 11 fF of drawn wiring), rises at full strength.
 .subckt packet_starve in out nb vdd vss
 xp out in vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ fast rise
 xn out in mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch above the current leg
-xs mid nb vss vss sg13_lv_nmos w=4u l=1u ng=4 $ 4 uA from the 1 uA diode
-xc out vss cap_cmim w=2u l=2u $ ~6 fF: about 1.5 ns to the next threshold
+xs mid nb vss vss sg13_lv_nmos w=8u l=1u ng=8 $ 8 uA from the 1 uA diode: the drawn node carries 11 fF of wiring
+xc out vss cap_cmim w=2u l=2u $ ~6 fF: with the wiring about 1.5 ns to the next threshold
 .ends packet_starve
 
 * Delayed copy of IN, about 2 ns on each edge: the second ramp sees the other edge.
@@ -49,6 +49,18 @@ xs2 n3 n4 nb vdd vss packet_starve
 xi3 n4 n5 vdd vss packet_slowinv
 xi4 n5 out vdd vss packet_inv
 .ends packet_delay
+
+* Delayed copy of IN's rising edge, 50 to 70 ns drawn, low while it is high; it follows IN's falling
+* edge within a few ns. The ramp runs from the 1 uA of IB, so the delay holds at every corner.
+.subckt packet_late in outn nb vdd vss
+xp n1 in vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ fast reset
+xn n1 in mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch above the current leg
+xs mid nb vss vss sg13_lv_nmos w=1u l=1u ng=1 $ 1 uA from the 1 uA diode
+xc n1 vss cap_cmim w=7u l=7u $ 75 fF, with ~11 fF of wiring: 50 to 70 ns to the weak inverter's threshold
+xip n2 n1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ weak: the slow ramp passes mid-rail with about 1 uA of crowbar
+xin n2 n1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 $ weak: the slow ramp passes mid-rail with about 1 uA of crowbar
+xi2 n2 outn vdd vss packet_slowinv
+.ends packet_late
 
 .subckt orcip_packet VDD VSS IB FIRE VREF VRST SUM TRIM0 TRIM1 TRIM2 TRIM3
 
@@ -81,26 +93,36 @@ xssp TOP sumoff SUM VRST sg13_lv_pmos w=17u l=0.13u ng=8 $ 0.85x n nulls the net
 xib1 z bn VDD VSS packet_inv
 xib2 bn b VREF VSS packet_drv
 
+* late phase: 50 to 70 ns into the slow fall (3 % of VREF left), strong devices finish it, so that the slow fall can be
+* weak enough for the SUM step at code 15 and still settle within 0.8 Tp at ss
+xl1 z latn IB VDD VSS packet_late
+xl2 bn latn snap VDD VSS packet_nor2
+
 * base group, 42 units, always selected
 xpd0 bot0 b VREF VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ recharge ~350 Ohm
-xnd0 bot0 b VSS VSS sg13_lv_nmos w=0.4u l=0.35u ng=1 $ slow fall: 4.1 kOhm, 72 uA peak; short L caps the peak
+xnd0 bot0 b VSS VSS sg13_lv_nmos w=0.4u l=0.6u ng=1 $ slow fall: 6.3 kOhm, 52 uA peak at tt; holds the SUM step at code 15
+xns0 bot0 snap VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ late phase: ~2.5 kOhm, 5 ns on 42 units
 
 * trim groups: NAND of b and TRIMk between VREF and VSS, fall device scaled to the group
 xpd1 bot1 b VREF VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ recharge, 1 unit
 xph1 bot1 TRIM0 VREF VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ holds an unselected group at VREF
-xnd1 bot1 b t1 VSS sg13_lv_nmos w=0.15u l=7.1u ng=1 $ slow fall, 174 kOhm for 1 unit
+xnd1 bot1 b t1 VSS sg13_lv_nmos w=0.15u l=11u ng=1 $ slow fall, 264 kOhm for 1 unit, as 42 x xnd0
+xns1 bot1 snap t1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
 xnt1 t1 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
 xpd2 bot2 b VREF VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ recharge, 2 units
 xph2 bot2 TRIM1 VREF VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ holds an unselected group at VREF
-xnd2 bot2 b t2 VSS sg13_lv_nmos w=0.15u l=3.56u ng=1 $ slow fall, 87 kOhm for 2 units
+xnd2 bot2 b t2 VSS sg13_lv_nmos w=0.15u l=5.47u ng=1 $ slow fall, 132 kOhm for 2 units
+xns2 bot2 snap t2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
 xnt2 t2 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
 xpd3 bot3 b VREF VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 $ recharge, 4 units
 xph3 bot3 TRIM2 VREF VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 $ holds an unselected group at VREF
-xnd3 bot3 b t3 VSS sg13_lv_nmos w=0.15u l=1.78u ng=1 $ slow fall, 44 kOhm for 4 units
+xnd3 bot3 b t3 VSS sg13_lv_nmos w=0.15u l=2.69u ng=1 $ slow fall, 66 kOhm for 4 units
+xns3 bot3 snap t3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
 xnt3 t3 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
 xpd4 bot4 b VREF VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ recharge, 8 units
 xph4 bot4 TRIM3 VREF VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ holds an unselected group at VREF
-xnd4 bot4 b t4 VSS sg13_lv_nmos w=0.15u l=0.89u ng=1 $ slow fall, 22 kOhm for 8 units
+xnd4 bot4 b t4 VSS sg13_lv_nmos w=0.15u l=1.3u ng=1 $ slow fall, 33 kOhm for 8 units
+xns4 bot4 snap t4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ late phase, through the select switch
 xnt4 t4 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
 
 * reference units, 40.0 fF each, one instance a unit for matching; typed out by scripts/packet_units.py
