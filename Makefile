@@ -8,11 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/orcip_*.py))
+MERGED := $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUTS))
 
 SWEEPS := sweeps/orcip_sweeps.toml
 CROSSINGS := ss_cold_bcs,ff_hot_low_bcs,ff_hot_low_wcs,ff_hot_wcs
 
-.PHONY: all rtl layout rules convert test check signoff pending sweep-itest crossings step overload clean
+.PHONY: all rtl layout merged rules convert test check signoff pending sweep-itest crossings step overload clean
 
 all: rtl
 
@@ -25,22 +26,32 @@ build/rtl/orcip_counter.vvp: rtl/orcip_counter.sv
 # the drawn blocks: one KLayout script a block, each writing its GDS and its PNG
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py layout/sg13g2.py
+# the packet's script reads its device list from the schematic, so each GDS follows both
+build/gds/%.gds: layout/%.py layout/sg13g2.py spice/%.spice
 	$(KLAYOUT) $<
+
+# Magic's netlist of each drawn block with the fingers of each transistor merged, which the
+# whole-core benches simulate (signoff/orcip.toml)
+merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # LU.b part by part and the wide-line spacings on every drawn block
 rules: layout
 	$(PYTHON) layout/rules.py $(LAYOUTS)
 
 # whole converter at typical, 4.0 uA, mid trim
-convert: rtl
+convert: rtl merged
 	$(SIGNOFF) sim signoff/orcip.toml convert --corner tt --out build/convert
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the verdict is the last line of each
-signoff: rtl layout
+signoff: rtl layout merged
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -56,16 +67,16 @@ sweep-itest:
 	$(SIGNOFF) sim signoff/orcip.toml itest_sweep --corner slow --out build/sweep-itest
 
 # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
-crossings: rtl layout
+crossings: rtl merged
 	$(SIGNOFF) sim $(SWEEPS) comparator oneshot packet stability testcurrent --corner $(CROSSINGS) --out build/crossings
 
 # zero input with a 3 sigma OTA offset, then a step to 0.5 uA at a window start
-step: rtl
+step: rtl merged
 	$(SIGNOFF) sim $(SWEEPS) step --corner tt_trimmed,slow_trimmed,fast_trimmed --out build/step
 
 # 1.75 x full scale for a window, then back to 4.0 uA at a window start
-overload: rtl
-	$(SIGNOFF) sim $(SWEEPS) overload --corner tt_trimmed,slow_trimmed,fast_trimmed --out build/overload
+overload: rtl merged
+	$(SIGNOFF) sim $(SWEEPS) overload --corner tt_trimmed,slow_trimmed,fast_trimmed --at over=8u,12u --out build/overload
 
 clean:
 	rm -rf build

@@ -38,6 +38,10 @@ xcomp vdd out vss vss sg13_lv_nmos w=4u l=1u ng=2
 * it, four orders above Cf's impedance at crossover
 rhold sum fb 10meg
 
+* ishift into SUM moves OUT down by ishift x 10 MOhm, for the gain at the bottom of OUT's band
+.param ishift=0
+ishift vcm sum {ishift}
+
 * break point: vprobe in series (FB = OUT + v), iprobe into FB
 vprobe fb out dc 0 ac 0
 iprobe 0 fb dc 0 ac 0

@@ -164,3 +164,112 @@ review. R17 comes from a clean-clone run of CI.
      - 150 CPU-minutes for the whole run, printed by ``.ci/run``; records as short as their
        accuracy allows.
      - ``.ci/run`` prints the wall and CPU time of each stage and the total.
+
+Review of the keep-alive
+========================
+
+The keep-alive into SUM (R16) changed the plan, so it was reviewed the same way as the plan:
+one reviewer with no part in the design read only the specification and the changed plan,
+with the kit's model files for numbers, and worked the cases by arithmetic. It found the
+circuit sound at the worst corners (headroom at ss, 1.08 V, 0 C, the spread against the
+offset and gain rows, test mode, start-up, noise and leakage) and four faults in the plan's
+verification and text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - serious
+     - No bench of the verification map runs the step from rest, so a keep-alive lost to a
+       wrong gate or a later resize leaves every row green while the first code after a
+       step reads 2 LSB low again.
+     - The keep-alive's current is a row of its own at every corner, at least twice the
+       3 sigma offset current; the step itself stays a recorded sweep, because its 33 us of
+       whole core at three corners would take about 25 CPU-minutes of CI.
+     - Row keepalive (``itest_sweep`` prints ``keepalive_na``); ``make step``.
+   * - K2
+     - minor
+     - The model takes its offset current from the membrane with no packets and no bias
+       block, so it would miss the keep-alive: 0.26 to 0.30 % of the 1 % agreement row at
+       7.5 uA, and 2 to 3 counts of the test-mode code.
+     - The model's parameters include the keep-alive current from the bias bench at the
+       same corner, and the model bounds OUT at the integrator's swing.
+     - Row model_agreement; not built yet, listed in signoff/pending.
+   * - K3
+     - minor
+     - A bench DC path of 10 MOhm across Cf carries the keep-alive too: OUT sat at 0.28 to
+       0.35 V in the stability bench, below OUT's band.
+     - The stability bench's hold resistor is 1 MOhm, so OUT sits about 20 mV below SUM.
+     - ``stability`` prints ``out_op_v`` (0.52 to 0.53 V).
+   * - K4
+     - minor
+     - The plan's text still gives the bias ports without IKEEP, an offset budget of
+       0.12 LSB and a test-mode code of 512.
+     - The README gives the bias ports and the offset share of the keep-alive (0.16 to
+       0.18 LSB); the test-mode code is 512 plus 2.5 to 2.9.
+     - README.
+
+Review of the overload clamp
+============================
+
+The overload clamp was reviewed by a second reviewer on the same terms, with the
+specification and the plan with the clamp added. The clamp as first proposed took the
+comparator's demand when FIRE fell through a filter of two slow inverters. The reviewer
+modelled the loop in a time-stepped script of its own and found it sound at tt and idle
+at every input from 0 to 8 uA, with negligible leakage and capacitance on SUM, but showed
+two serious faults at the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - At ss, 1.08 V, 0 C the filter's delay grows to about 15 ns while Trearm can be 15 ns,
+       so the switch is closed for about 4.5 ns a cycle, too short to dump 1 pC through
+       2.2 kOhm; the first window after 16 uA reads 33 to 34, and 34 to 37 if the filter
+       outlasts the rearm gap.
+     - No filter: a latch holds the comparator's output as FIRE falls (transparent while
+       FIRE is high), and the switch closes while that latch is set and FIRE is low, which
+       is exactly the rearm gap at every corner. The switch is 20 um wide, about 2 kOhm at
+       ss, 1.08 V, 0 C.
+     - ``make overload`` at 12 and 16 uA, at tt, slow and fast with their trim codes.
+   * - C2
+     - serious
+     - The clamp lifts OUT above VTH inside the rearm gap, so the comparator falls before
+       the one-shot rearms and the retrigger is lost: at 12 uA with Tp = 170 ns and Trearm
+       = 30 ns the count is 57 instead of 63.
+     - The one-shot's input is the comparator's output OR the latch, so a packet that ends
+       below VTH always retriggers.
+     - ``make overload`` prints ``code_overload``.
+   * - C3
+     - minor
+     - A filter passes a short demand pulse at the fastest corner, and a 1 ns closure at
+       every packet would cost 4 % of its charge.
+     - The latch samples the demand only at FIRE's fall, where it is low in normal
+       operation.
+     - ``power`` prints ``clamp_en_v`` at 7.5 uA; ``overload`` prints ``clamp_after_v``
+       once the input is back at 4.0 uA.
+   * - C4
+     - minor
+     - The specification names the counter as the only logic, and the clamp adds gates.
+     - The clamp is analog control like the one-shot's latch and the packet's phase
+       logic, in a cell of its own beside them; it holds no state across a window.
+     - README, blocks table.
+   * - C5
+     - minor
+     - With the switch closed the feedback factor changes, and the loop's phase margin
+       falls to about 40 degrees for up to 35 ns, in overload only.
+     - None: charge is conserved and the count in overload is 63.
+     - Not covered by a row.

@@ -93,3 +93,64 @@ next window: the first full window after the return to 4.0 uA reads 37 at tt ins
 33. A clamp that held OUT just below VTH would bound it, but a passive device cannot both
 carry the 7 uA excess a little below VTH and leak less than a nanoampere at VTH - 0.05 V
 during each packet's dip, because its current changes only tenfold per 85 mV. This is open.
+
+Integrator bench read a rising crossing as GBW
+----------------------------------------------
+The first gain-bandwidth bench took the last 0 dB crossing of v(OUT) / (v(VCM) - v(SUM)) and
+read 45 MHz. Above about 20 MHz the current through Cf into the OTA's output and VCM pulled
+along by the sensor's 2 pF make that ratio rise back through 0 dB. The bench now divides the
+loop gain by the measured feedback factor and takes the first falling crossing.
+
+SUM could not leave the Cf array on TopMetal1
+---------------------------------------------
+The gaps in the dummy ring's top plates are 2.37 um wide, too narrow for a SUM strap at the
+1.64 um TopMetal1 spacing. SUM crosses the bottom dummy on a short TopMetal2 strap.
+
+One-shot ramp disturbed by its neighbours
+-----------------------------------------
+In the first track order the one-shot's IB ran beside the rearm ramp (3.8 fF), whose reset
+at each pulse start kicked IB and starved the 1 uA ramp current: Tp rose from 139 to 151 ns
+at tt and to 175.6 ns at ff, 1.32 V, 85 C with wcs passives. fire_t beside the same ramp
+stretched Trearm by 3 ns. The ramps now have empty tracks beside them, IB and the PMOS mirror
+gate run last in the channel, and the ramp capacitor is 11.75 um a side to take the 10 fF of
+drawn ramp wiring.
+
+One-shot bench stopped at an unloaded IB node
+---------------------------------------------
+With the smaller ramp capacitor, the one-shot bench stopped with 'timestep too small' at
+the IB node during the power-up ramp, where the node had only device capacitance. The
+benches give each one-shot IB the 15 fF of its route from the bias block, as the core does.
+
+SUM step and settling could not both be met by the fall current
+---------------------------------------------------------------
+Lengthening only the base group's fall device traded the SUM step at code 15 against settling:
+the step came under 100 mV only where the extracted slow corner settled 0.14 % short at 0.8
+Tp. The packet now has a late phase: about 40 ns into the slow fall, a delay timed from IB
+turns on strong pull-downs that finish it, so the slow edge can be weak. The step at code 15
+is 48 to 76 mV and the width dependence at most 0.02 %.
+
+Packet wiring slowed its delays and doubled its power
+-----------------------------------------------------
+In the first packet layout every net ran to a column at the far left and each gate's PMOS and
+NMOS sat 30 um apart, which put 25 to 35 fF on each 6 fF delay node. FIRE to the bottom-plate
+fall went from 3 to 18 ns, and the VDD current rose fourfold. The gates are now aligned and
+placed in signal order, each net has its column near its terminals, and the delay mirror is
+8 uA. The switches' interleaved finger stubs first gave 100 fF from TOP to SUM and VRST; the
+sources and drains now join on a bar beside each device.
+
+Drawn blocks and the kit's area and notch rules
+-----------------------------------------------
+The kit's one-cut via stacks and the narrow source and drain strips are under the minimum
+metal areas (M1.d to M4.d, M2.d in the comparator), adjoining PCell implants left pSD gaps
+of 0.14 um (pSD.b), and the ntap1's buried layer grew into necks under 1 um inside wide wells
+(NBL.a). The scripts add metal landings, merge the implant of each PMOS run, and keep the
+wells narrow around their ties.
+
+Overload clamp with a filter lost retriggers
+--------------------------------------------
+The first overload clamp closed its switch when the comparator still asked for a packet some
+10 ns after FIRE fell, through two slow inverters. Its review showed that at ss the filter
+can outlast the rearm gap, and that the clamp can lift OUT above VTH before the one-shot
+rearms, so a retrigger is lost and the count in overload falls below 63. The clamp now
+latches the comparator's output at FIRE's fall, closes the switch for exactly the rearm gap,
+and holds the one-shot's input high for that gap.

@@ -4,8 +4,10 @@ xbias VDD VSS IBIAS TESTEN ib_ota ib_cmp ib_os ib_pkt IIN IIN orcip_bias
 * FB joins OUT here; the stability bench breaks the loop between them on its own copy
 xint VDD VSS ib_ota VCM IIN OUT OUT orcip_integrator
 xcmp VDD VSS ib_cmp VTH OUT cmp orcip_comparator
-xos VDD VSS ib_os cmp FIRE orcip_oneshot
+xos VDD VSS ib_os trig FIRE orcip_oneshot
 xpkt VDD VSS ib_pkt FIRE VREF VRST IIN TRIM0 TRIM1 TRIM2 TRIM3 orcip_packet
+* the comparator reaches the one-shot through the overload clamp's OR
+xclamp VDD VSS cmp FIRE IIN OUT trig orcip_clamp
 
 * wire loads: membrane and output routes past the array, logic and bias routes
 xw1 IIN VSS cparasitic c=60f
