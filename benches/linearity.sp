@@ -8,10 +8,11 @@ xcore vdd vss ibias vcm vrst vref vth iin vss trim0 trim1 trim2 trim3 fire out o
 
 .save v(fire)
 .control
-* rate from pulses 2 to 7: eight packets' time at each current, plus 2 us
+* rate from pulses 2 to 4: the fourth pulse comes 7.6 pC after the start, so 9 pC of input
+* and 0.5 us; the loop is periodic from the first packet on
 foreach current 500 1375 2250 3125 4000 4875 5750 6625 7500
   alter @isens[dc] = $current * 1e-9
-  let stop = 16e-12 / ($current * 1e-9) + 2e-6
+  let stop = 9e-12 / ($current * 1e-9) + 0.5e-6
   * steps of at most 1 ns: 2 ns steps flipped the one-shot's latch with no input
   tran 2n $&stop 0 1n
   wrdata fire_{$current}.txt v(fire)

@@ -29,7 +29,7 @@ xcore vdd vss ibias vcm vrst vref vth iin vss vss vss vss trim3 fire out orcip_c
 .save v(fire) v(vdd) i(vref)
 .control
 * steps of at most 1 ns: 2 ns steps flipped the one-shot's latch with no input
-tran 2n 40u 0 1n
+tran 2n 30u 0 1n
 let vref_out = -i(vref)
 meas tran vref_out_max max vref_out from=0 to=10u
 * before the first packet (about 7 us) VREF should only charge the bottom plates

@@ -36,9 +36,10 @@ at four crossings with ``make crossings``, whose corners live in
      - wcs
 
 Every block kept working and met every row at every crossing. The figures below come from
-that run (2026-12-24, the commit that added this file), with the integrator, comparator,
-one-shot and packet simulated from their extracted layouts and the bias block from its
-schematic. The packet bench runs at code 15 and at the code that trims each crossing's
+that run (2026-12-24, on the tree of commit 22e9eca before the whole-core benches took the
+merged netlists), with the integrator, comparator, one-shot and packet simulated from Magic's
+netlists of their layouts, one device a finger, and the bias block from its schematic. None
+of these benches includes the overload clamp. The packet bench runs at code 15 and at the code that trims each crossing's
 packet to 2 pC (12 with bcs, 3 with wcs), and gives the worse of the two.
 
 .. list-table::

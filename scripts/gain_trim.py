@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TRIM_TEMP = 27.0
 INPUT_A = 7.5e-6
 MID_CODE, BASE_UNITS, MID_UNITS = 8, 42, 50
-FIRST_PULSE, LAST_PULSE = 3, 13
+FIRST_PULSE, LAST_PULSE = 3, 8
 CODES = range(16)
 
 
@@ -44,7 +44,7 @@ wrdata fire.txt v(fire)
 
 
 def count_at(code, temp, folder, header, netlist, vdd):
-    """N at 7.5 uA for one trim code and temperature, from pulses 3 to 13."""
+    """N at 7.5 uA for one trim code and temperature, from pulses 3 to 8."""
     run = os.path.join(folder, f"trim{code}_{temp:g}C")
     os.makedirs(run, exist_ok=True)
     stop = (LAST_PULSE + 2) * 2e-12 / INPUT_A + 1e-6

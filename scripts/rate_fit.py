@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import orcip_measure as measure  # noqa: E402
 
-FIRST_PULSE, LAST_PULSE = 2, 7
+FIRST_PULSE, LAST_PULSE = 2, 4
 POINTS = 9
 
 

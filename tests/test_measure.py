@@ -11,14 +11,19 @@ import orcip_measure as measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def square_wave(period, high, count, vdd=1.2, step=1e-9, start=100e-9):
-    """Samples of a pulse train: rising edges at start + k * period, each high for `high`."""
+def square_wave(period, high, count, vdd=1.2, step=1e-9, start=100e-9, rise=0.0):
+    """Samples of a pulse train: rising edges at start + k * period, each high for `high`.
+
+    With rise > 0 each rising edge is a ramp of that length, as the simulator draws it."""
     times, values, time = [], [], 0.0
     end = start + count * period
     while time < end:
         phase = (time - start) % period if time >= start else period
         times.append(time)
-        values.append(vdd if phase < high else 0.0)
+        if phase < rise:
+            values.append(vdd * phase / rise)
+        else:
+            values.append(vdd if phase < high else 0.0)
         time += step
     return times, values
 
@@ -166,7 +171,7 @@ def test_trim_choice_either_order():
 def test_rate_fit_on_written_waves(tmp_path):
     for current_na in (500, 1375, 2250, 3125, 4000, 4875, 5750, 6625, 7500):
         period = 2e-12 / (current_na * 1e-9)
-        times, values = square_wave(period=period, high=140e-9, count=8, step=2e-9)
+        times, values = square_wave(period=period, high=140e-9, count=5, step=1e-9, rise=1e-9)
         write_wave(tmp_path / f"fire_{current_na}.txt", times, values)
     done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "rate_fit.py")], capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
