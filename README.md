@@ -12,7 +12,7 @@ one-shot, and the one-shot's pulse makes the packet block remove one 2 pC packet
 The pulses in a window of 64 cycles of the 4 MHz clock are the code, and the residue left on
 the membrane at a window end is carried into the next window.
 
-Two small currents and one switch keep the loop in its band outside the normal range. A
+A small current and one switch keep the loop in its band outside the normal range. A
 keep-alive of about 20 nA from the bias block flows into SUM at every input, so that a zero
 or slightly reversed sensor current still lets OUT ramp down and fire now and then, and the
 first window after a step from zero reads right. An overload clamp joins OUT to SUM in the
@@ -32,15 +32,16 @@ scale cannot leave charge on Cf to be counted later.
 
 ## Results
 
-The figures below come from `signoff run signoff/orcip.toml` on commit 22e9eca
-(2026-12-24), with the integrator, comparator, one-shot and packet simulated from Magic's
-netlists of their drawn layouts (capacitance extracted, fingers merged), and the bias block
-and the overload clamp from their schematics. The verdict of that run is `SIGNOFF OPEN`:
-every row that has its bench is met, and the rest stand in `signoff/pending`. The records of
-the linearity, gain and start-up benches were shortened after it (pulses 2 to 4, pulses 3 to
-8, 30 us); on that run's own waveforms the shorter records move inl, offset and every N by
-less than 0.0002 LSB and leave the start-up figure at 0. Each cell gives the worst figure at
-that corner.
+The figures below come from the sign-off run of `bash .ci/run` on a fresh clone at commit
+5a9f275 (2026-12-24), with the integrator, comparator, one-shot and packet simulated from
+Magic's netlists of their drawn layouts (capacitance extracted, fingers merged), and the bias
+block and the overload clamp from their schematics. The verdict of that run is
+`SIGNOFF OPEN`: every row that has its bench is met, and the rest stand in
+`signoff/pending`. The linearity, gain and start-up benches use shorter records than the
+first cut (pulses 2 to 4, pulses 3 to 8, 30 us); on the waveforms of the full-length run at
+commit 22e9eca, at every corner, the shorter records move inl, offset and every N by less
+than 0.0002 LSB and leave the start-up figure at 0. Each cell gives the worst figure at that
+corner.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -90,8 +91,7 @@ extracted netlist; `signoff/orcip.toml` simulates the extracted netlist of each 
 `layout/rules.py` measures LU.b part by part and the wide-line spacings on every drawn block
 in CI.
 
-The blocks' own configurations, run with `signoff run signoff/orcip_CELL.toml` on commit
-20019e0 (2026-12-24), all end in `SIGNOFF PASS`:
+The blocks' own configurations all end in `SIGNOFF PASS` in the same CI run:
 
 | block | area | wiring | rows on the extracted block alone (tt / slow / fast, or 30 samples at tt) |
 |---|---|---|---|
@@ -128,9 +128,10 @@ blocks' netlists, at each corner with a trim code of the gain search: 8 at tt, 3
 13 at fast (the search of the first cut; it now picks 7 and 12 at tt and fast, one 2 % step
 away). The overload runs were made on 2026-12-24 on the tree of commit 22e9eca (the 16 uA
 ones and the 12 uA one at tt before its fingers were merged, which leaves the circuit
-unchanged), and the step runs with `make step` on commit 20019e0. The counter takes the count that its synchroniser held two clocks
-before the window end, so a window of pulses ends 0.5 us before its valid, and both benches
-change the input at that point, the start of a counted window.
+unchanged), and the step runs with `make step` on commit 5a9f275. The counter takes the
+count that its synchroniser held two clocks before the window end, so a window of pulses ends
+0.5 us before its valid, and both benches change the input at that point, the start of a
+counted window.
 
 `make step` holds zero input with 5.4 nA drawn out of SUM, what the OTA's 3 sigma offset
 (row ota_offset) draws over the sensor's 1 MOhm, with OUT starting at the top of its band,
@@ -139,7 +140,7 @@ the step must read within 1 LSB of the input.
 
 | corner | OUT at the step | first pulse after the step | code of the first full window |
 |---|---|---|---|
-| tt (trim 8) | 0.769 V | 4.23 us | 4 |
+| tt (trim 8) | 0.769 V | 4.23 us | 3 |
 | slow (trim 3) | 0.774 V | 4.75 us | 3 |
 | fast (trim 13) | 0.753 V | 3.56 us | 4 |
 
@@ -203,10 +204,9 @@ make convert   # the whole converter at typical, 4.0 uA, mid trim: prints the co
 make check     # what CI runs: the tests, the layout rules, then signoff run on every configuration
 ```
 
-`make convert` takes about 9 minutes of one core. The sign-off run above took 156 CPU-minutes
-for `signoff/orcip.toml` on a loaded 8-core machine before its records were shortened, which
-saves about a third of the linearity, gain and start-up benches; the blocks' own
-configurations take about 10 CPU-minutes more. `bash .ci/run` installs the Python test runner and the klayout package, builds the
+`make convert` takes about 9 minutes of one core. The CI run above took 17.5 minutes on 8
+cores and 111 CPU-minutes in all (with three other simulations running beside it), as
+`.ci/run` printed it. `bash .ci/run` installs the Python test runner and the klayout package, builds the
 counter and the four layouts, calls `make check`, and prints the wall and CPU time of each
 stage.
 
