@@ -74,7 +74,7 @@ crossings: rtl merged
 step: rtl merged
 	$(SIGNOFF) sim $(SWEEPS) step --corner tt_trimmed,slow_trimmed,fast_trimmed --out build/step
 
-# 1.75 x full scale for a window, then back to 4.0 uA at a window start
+# 1.5 and 2 times full scale for a window, then back to 4.0 uA at a window start
 overload: rtl merged
 	$(SIGNOFF) sim $(SWEEPS) overload --corner tt_trimmed,slow_trimmed,fast_trimmed --at over=8u,12u --out build/overload
 
