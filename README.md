@@ -100,7 +100,20 @@ The blocks' own configurations all end in `SIGNOFF PASS` in the same CI run:
 | one-shot | 941 um2 | 98 fF | Tp 110 to 170 ns: 136.2 / 136.7 / 134.9 ns; 30 samples Tp 130.4 to 144.4 ns, Trearm 22.9 to 25.1 ns |
 | packet | 22817 um2 | 770 fF | charge at code 8, 1.76 to 2.24 pC: 2.037 / 2.230 / 1.844 pC; 30 samples 2.0356 to 2.0384 pC |
 
-The comparator's configuration also holds the planted layout fault: one finger of its input
+The same rows on the schematics, from `signoff sim signoff/orcip_CELL.toml BENCH
+--schematic` (and `signoff sim signoff/orcip.toml power --schematic` for the whole core) on
+commit d5c2ea9, against the extracted figures of the CI run:
+
+| figure | schematic tt / slow / fast | extracted tt / slow / fast |
+|---|---|---|
+| integrator GBW | 34.3 / 37.3 / 29.6 MHz | 32.9 / 35.7 / 28.5 MHz |
+| comparator delay from its trip point | 14.7 / 14.9 / 14.8 ns | 19.8 / 20.3 / 19.7 ns |
+| one-shot Tp | 127.6 / 126.4 / 126.7 ns | 136.2 / 136.7 / 134.9 ns |
+| packet charge at code 8 | 2.000 / 2.192 / 1.807 pC | 2.037 / 2.230 / 1.844 pC |
+| whole-core power at 7.5 uA, tt | 91.6 uW | 95.0 uW |
+
+The one-shot's ramp capacitor is sized for its drawn wiring, so its schematic alone runs 8 %
+short. The comparator's configuration also holds the planted layout fault: one finger of its input
 pair with its gate drawn on INN (`tests/faults/comparator_gate_on_inn.patch`), which lvs
 catches. The packet's charge at slow (2.230 pC, with wcs capacitors) is 0.5 % under the
 row's top; Magic's extraction adds about 0.4 fF a unit between the plates.
