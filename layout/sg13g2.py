@@ -16,7 +16,6 @@ LAYERS = {
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

@@ -1,4 +1,4 @@
-* Orcip analog core: the five blocks joined, with estimated wire loads between them
+* Orcip analog core: the six blocks joined, with estimated wire loads between them
 .subckt orcip_core VDD VSS IBIAS VCM VRST VREF VTH IIN TESTEN TRIM0 TRIM1 TRIM2 TRIM3 FIRE OUT
 xbias VDD VSS IBIAS TESTEN ib_ota ib_cmp ib_os ib_pkt IIN IIN orcip_bias
 * FB joins OUT here; the stability bench breaks the loop between them on its own copy
