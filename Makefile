@@ -13,7 +13,7 @@ MERGED := $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUTS))
 SWEEPS := sweeps/orcip_sweeps.toml
 CROSSINGS := ss_cold_bcs,ff_hot_low_bcs,ff_hot_low_wcs,ff_hot_wcs
 
-.PHONY: all rtl layout merged rules convert test check signoff pending sweep-itest crossings step overload clean
+.PHONY: all rtl layout merged rules convert test check signoff pending sweep-itest crossings step overload noise plots clean
 
 all: rtl
 
@@ -80,3 +80,12 @@ overload: rtl merged
 
 clean:
 	rm -rf build
+
+# the front end's input-referred current noise at typical, an estimate from .noise
+noise: rtl merged
+	$(SIGNOFF) sim $(SWEEPS) noise --corner tt --out build/noise
+
+# the datasheet's curves (doc/plots) from the last whole sign-off run of signoff/orcip.toml
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "matplotlib==3.10.0"
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/orcip/spec doc/plots tt

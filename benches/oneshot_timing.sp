@@ -1,4 +1,4 @@
-Orcip one-shot alone: pulse width, rearm time and spacing, short enough for mismatch samples
+Orcip one-shot alone: pulse width, rearm time, spacing and delay, short enough for mismatch samples
 xdut vdd 0 ib in fire orcip_oneshot
 * the supply rises in 100 ns, as in the one-shot bench, so the pulse loop starts at rest
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -22,6 +22,7 @@ xwfire fire 0 cparasitic c=25f
 tran 0.1n 1.7u 0 2n
 meas tran vfinal find v(vdd) at=350n
 let half = vfinal / 2
+meas tran tin when v(in)=$&half rise=1 from=390n
 meas tran trise1 when v(fire)=$&half rise=1 from=390n
 meas tran tfall1 when v(fire)=$&half fall=1 from=390n
 meas tran trise2 when v(fire)=$&half rise=1 from=790n
@@ -30,10 +31,12 @@ meas tran trise3 when v(fire)=$&half rise=2 from=790n
 let tp_ns = (tfall1 - trise1) * 1e9
 let trearm_ns = (trise3 - tfall2) * 1e9
 let spacing_ns = (trise3 - trise2) * 1e9
-if tp_ns > 0 & trearm_ns > 0
+let delay_ns = (trise1 - tin) * 1e9
+if tp_ns > 0 & trearm_ns > 0 & delay_ns > 0
   print tp_ns
   print trearm_ns
   print spacing_ns
+  print delay_ns
 else
   echo Error: the one-shot did not fire as expected
 end

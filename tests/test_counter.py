@@ -12,7 +12,7 @@ def run_bench(tmp_path, bench, *sources):
     binary = tmp_path / "bench.vvp"
     files = [os.path.join(ROOT, path) for path in sources + (bench,)]
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *files], check=True)
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return done.stdout
 

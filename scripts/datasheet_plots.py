@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""The datasheet's curves, from the folder of one sign-off run (build/signoff/orcip/spec):
+
+  transfer.png   code against input current, and DNL of each code, on the model's slow ramp
+                 (model bench at tt)
+  rate.png       count N (pulse rate x 16 us) against input current on the whole transistor
+                 core with the four drawn blocks extracted (linearity bench at tt)
+  packet.png     FIRE, SUM and OUT through one packet at trim 8 with 7.5 uA in, integrator
+                 and packet extracted (the model bench's packet run at tt)
+  spectrum.png   spectrum of the fine code of the model's sine at -0.5 dBFS (model bench at tt)
+
+Usage: python3 scripts/datasheet_plots.py RUN_FOLDER OUT_FOLDER [CORNER]
+"""
+
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_bench  # noqa: E402
+import model_figures as figures  # noqa: E402
+import orcip_measure as measure  # noqa: E402
+import rate_fit  # noqa: E402
+
+SIZE = (6.0, 3.6)
+DPI = 90
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def transfer(run, out):
+    codes = figures.read_numbers(os.path.join(run, "ramp", "codes.txt"), int)
+    windows = model_bench.RAMP_WINDOWS
+    # valid code j counts window j + 1 of the ramp (the first window after reset gives none)
+    current_ua = [8.0 * (j + 1.5) / windows for j in range(len(codes))]
+    worst, widths = figures.dnl(codes)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
+    left.plot(current_ua, codes, drawstyle="steps-post", linewidth=0.8)
+    left.plot([0, 8], [0, 64], "--", linewidth=0.6, color="grey", label="ideal, 125 nA a code")
+    left.set_xlabel("input current (uA)")
+    left.set_ylabel("code")
+    left.set_title("model, slow ramp, 64 windows a code")
+    left.legend(loc="upper left", fontsize=8)
+    left.grid(alpha=0.3)
+    right.bar(range(1, 63), widths, width=0.8)
+    right.set_xlabel("code")
+    right.set_ylabel("DNL (LSB)")
+    right.set_title(f"DNL, worst {worst:.3f} LSB")
+    right.set_ylim(-0.5, 0.5)
+    right.grid(alpha=0.3)
+    save(figure, os.path.join(out, "transfer.png"))
+
+
+def rate(run, vdd, out):
+    points = rate_fit.counts(run, vdd)
+    currents = [current * 1e6 for current in points]
+    counts = list(points.values())
+    result = measure.linearity(list(points), counts)
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(currents, counts, "o-", markersize=4)
+    axis.plot([0, 8], [0, 64], "--", linewidth=0.6, color="grey", label="ideal N = I / 125 nA")
+    axis.set_xlabel("input current (uA)")
+    axis.set_ylabel("N = pulse rate x 16 us")
+    axis.set_title(f"extracted core: INL {result['inl_lsb']:.3f} LSB, offset {result['offset_lsb']:.3f} LSB")
+    axis.legend(loc="upper left", fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, os.path.join(out, "rate.png"))
+
+
+def packet(run, out):
+    rows = measure.read_table(os.path.join(run, "packets", f"packet_code{model_bench.WAVE_CODE}.txt"), 6)
+    time = numpy.array([row[0] for row in rows]) * 1e9
+    fire, sum_v, out_v = (numpy.array([row[k] for row in rows]) for k in (1, 3, 5))
+    edges = measure.rising_edges(list(time), list(fire), fire.max() / 2)
+    if len(edges) < 4:
+        raise measure.MeasureError("fewer than four packets in the packet run")
+    start, stop = edges[2] - 40, edges[3] - 20
+    keep = (time >= start) & (time <= stop)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], SIZE[1] * 1.3))
+    top.plot(time[keep] - start, out_v[keep], label="OUT")
+    top.plot(time[keep] - start, 0.5 + 0.2 * fire[keep] / fire.max(), linewidth=0.7, label="FIRE (scaled)")
+    top.set_ylabel("V")
+    top.legend(loc="lower right", fontsize=8)
+    top.grid(alpha=0.3)
+    top.set_title(f"one packet, trim {model_bench.WAVE_CODE}, 7.5 uA in")
+    bottom.plot(time[keep] - start, (sum_v[keep] - 0.55) * 1e3, color="C2", label="SUM - VCM")
+    bottom.set_ylabel("mV")
+    bottom.set_xlabel("time from 40 ns before FIRE rises (ns)")
+    bottom.legend(loc="lower right", fontsize=8)
+    bottom.grid(alpha=0.3)
+    save(figure, os.path.join(out, "packet.png"))
+
+
+def spectrum(run, out):
+    times = figures.read_numbers(os.path.join(run, "sine", "fire.txt"), float)
+    windows, cycles = model_bench.SINE_WINDOWS, model_bench.SINE_CYCLES
+    stamped = figures.quantise(times, model_bench.STAMP_NS)
+    fine = figures.fine_codes(stamped, model_bench.WINDOW_NS, model_bench.WINDOW_NS, windows)
+    enob, _ = figures.enob(fine, cycles)
+    values = numpy.asarray(fine) - numpy.mean(fine)
+    power = numpy.abs(numpy.fft.rfft(values)) ** 2
+    power_db = 10 * numpy.log10(numpy.maximum(power / power[cycles], 1e-20))
+    frequency_khz = numpy.arange(len(power)) * 62.5 / windows
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(frequency_khz[1:], power_db[1:], linewidth=0.5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("dB to the signal")
+    axis.set_title(f"model, fine code, sine at -0.5 dBFS: ENOB {enob:.2f} bit")
+    axis.set_ylim(-120, 5)
+    axis.grid(alpha=0.3)
+    save(figure, os.path.join(out, "spectrum.png"))
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        raise measure.MeasureError("usage: datasheet_plots.py RUN_FOLDER OUT_FOLDER [CORNER]")
+    run, out = argv[1], argv[2]
+    corner = argv[3] if len(argv) == 4 else "tt"
+    os.makedirs(out, exist_ok=True)
+    model_run = os.path.join(run, "model", corner)
+    transfer(model_run, out)
+    packet(model_run, out)
+    spectrum(model_run, out)
+    rate(os.path.join(run, "linearity", corner), {"tt": 1.2, "slow": 1.08, "fast": 1.32}[corner], out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(measure.run_script("datasheet_plots", main, sys.argv))
