@@ -154,3 +154,39 @@ can outlast the rearm gap, and that the clamp can lift OUT above VTH before the 
 rearms, so a retrigger is lost and the count in overload falls below 63. The clamp now
 latches the comparator's output at FIRE's fall, closes the switch for exactly the rearm gap,
 and holds the one-shot's input high for that gap.
+
+ENOB counted the bin at half the sample rate twice
+--------------------------------------------------
+The first ENOB script summed the power of every bin from 1 to N/2 alike. Its test with a
+known noise (a square wave at half the sample rate beside a sine) read 3.0 dB less SINAD than
+the signal's and noise's powers give: the bin at N/2 has no mirror image, so its power was
+counted twice against the others. It now counts half.
+
+Model bench stopped where the one-shot was slow
+-----------------------------------------------
+The model bench first took Tp and Trearm from the one-shot's full bench, whose free-running
+rate needs six pulses within 1.2 us of its input held high. With the rearm capacitor ten
+times too large (the planted fault) that measure failed, and the bench stopped before the
+model could show the lost top codes. The model bench now uses the short timing bench
+(`benches/oneshot_timing.sp`, which gained the input-to-FIRE delay), and the fault reads 11
+missing codes at tt.
+
+Model's level retrigger decided on a 1 fs margin
+------------------------------------------------
+The model chose between a fresh comparator crossing (td_cmp + td_os) and a level retrigger
+(td_os) by comparing the time of its last update with the rearm time plus 1 fs. It now keeps
+a flag of whether it waited for OUT to cross VTH after the rearm.
+
+Q_eff of every trim code took four minutes a corner
+---------------------------------------------------
+The first model bench pulsed the integrator and packet at each of the 16 trim codes, 4 of
+its 6.5 CPU-minutes at tt. The binary-weighted array adds: in that run at tt, the charge of
+each code measured alone and Q(0) plus the sum of (Q(bit) - Q(0)) over its bits agree to
+0.002 fC at code 3, 0.008 fC at code 7 and 0.02 fC at code 15, out of 2 pC. The bench now runs codes 0, 1, 2, 4 and 8 and adds the
+rest; the whole bench takes 3.5 CPU-minutes a corner.
+
+Counter's clock tree broke the fanout limit
+--------------------------------------------
+With clock buffers 100 um apart the flow's clock tree drove 16 leaf buffers from its root,
+over the Liberty's fanout limit of 8, with no buffer level between them. At 50 um the root
+drives 4 buffers, each driving 4.
