@@ -190,3 +190,17 @@ Counter's clock tree broke the fanout limit
 With clock buffers 100 um apart the flow's clock tree drove 16 leaf buffers from its root,
 over the Liberty's fanout limit of 8, with no buffer level between them. At 50 um the root
 drives 4 buffers, each driving 4.
+
+Packet power over its budget at fast
+------------------------------------
+The drawn packet drew 5.07 uW at fast and 5.21 uW at ff, 1.32 V, 85 C with wcs passives,
+against the plan's 5 uW. Split by group, about 60 % of it charged drawn wiring, and its
+second starved delay cost about 120 fC a packet. The bottom-plate phase is now set by a NOR
+latch from the first delay and reset by the rest switch's drive, and the recharge PMOS are six
+times wider so that the plates stay at VREF while the rest switch opens: 4.61 and 4.73 uW, and
+the switches' charge at fast fell from 3.3 to 1.1 fC.
+
+Clamp's gate contacts outside the poly
+--------------------------------------
+The first clamp layout ended the switch's gate bar at the outer fingers' edges, where a
+contact is wider than a finger (Cnt.g). The bar now runs 0.1 um past each end finger.

@@ -253,7 +253,7 @@ def main(heights=None):
     # the devices on the plates' nets first, nearest the columns: short tracks for TOP and bot*
     near = re.compile(r"^(TOP|SUM|VRST|bot\d|t\d)$")
     # then the logic in the order its signals run, so that each net stays short
-    flow = ["xmb", "xif1", "xif2", "xd1", "xg1", "xg2", "xg3", "xg4", "xg5", "xg6", "xd2",
+    flow = ["xmb", "xif1", "xif2", "xd1", "xg1", "xg2", "xg3", "xg4", "xg5", "xg6", "xg7", "xg8",
             "xib1", "xl1", "xl2", "xib2"]
     mos.sort(key=lambda d: (0, 0) if any(near.match(n) for n in d[2][:3])
              else (1, flow.index(d[0].split("_")[0]) if d[0].split("_")[0] in flow else len(flow)))

@@ -67,11 +67,10 @@ xi2 n2 outn vdd vss packet_slowinv
 * bias
 xmb IB IB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ diode for the 1 uA into IB
 
-* FIRE buffer and two delays
+* FIRE buffer and one delay
 xif1 FIRE firen VDD VSS packet_inv
 xif2 firen x VDD VSS packet_inv
 xd1 x y IB VDD VSS packet_delay
-xd2 y z IB VDD VSS packet_delay
 
 * top plate on VRST while x and y are both low
 xg1 x y rstpre VDD VSS packet_nor2
@@ -89,7 +88,13 @@ xsrp TOP rstoff VRST VRST sg13_lv_pmos w=30u l=0.13u ng=12 $ 1.5x n: nulls the c
 xssn TOP sumon SUM VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ SUM switch ~200 Ohm at tt, 1.3 kOhm at ss
 xssp TOP sumoff SUM VRST sg13_lv_pmos w=17u l=0.13u ng=8 $ 0.85x n nulls the net charge into SUM at tt
 
-* bottom-plate phase, swinging 0 to VREF so that the fall devices see Vgs = 1.0 V at every corner
+* bottom-plate phase z: set by y, so that the fall starts as TOP goes on SUM; reset once rston is high, so that
+* the recharge never lifts a floating TOP. Two NOR gates in place of a second starved delay: about 120 fC a
+* packet less from VDD at fast (benches/packet.sp, extracted)
+xg7 y z zb VDD VSS packet_nor2
+xg8 rston zb z VDD VSS packet_nor2
+
+* bottom-plate drive, swinging 0 to VREF so that the fall devices see Vgs = 1.0 V at every corner
 xib1 z bn VDD VSS packet_inv
 xib2 bn b VREF VSS packet_drv
 
@@ -99,28 +104,28 @@ xl1 z latn IB VDD VSS packet_late
 xl2 bn latn snap VDD VSS packet_nor2
 
 * base group, 42 units, always selected
-xpd0 bot0 b VREF VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ recharge ~350 Ohm
+xpd0 bot0 b VREF VDD sg13_lv_pmos w=48u l=0.13u ng=24 $ 6x the first cut's 8u: the plates stay at VREF while the rest switch opens; q_switch_fc at fast 3.3 -> 1.1 fC, extracted
 xnd0 bot0 b VSS VSS sg13_lv_nmos w=0.4u l=0.6u ng=1 $ slow fall: 6.3 kOhm, 52 uA peak at tt; holds the SUM step at code 15
 xns0 bot0 snap VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ late phase: ~2.5 kOhm, 5 ns on 42 units
 
 * trim groups: NAND of b and TRIMk between VREF and VSS, fall device scaled to the group
-xpd1 bot1 b VREF VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ recharge, 1 unit
-xph1 bot1 TRIM0 VREF VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ holds an unselected group at VREF
+xpd1 bot1 b VREF VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ recharge, 1 unit, as stiff as xpd0 a unit
+xph1 bot1 TRIM0 VREF VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ holds an unselected group at VREF, as stiff as xpd1
 xnd1 bot1 b t1 VSS sg13_lv_nmos w=0.15u l=11u ng=1 $ slow fall, 264 kOhm for 1 unit, as 42 x xnd0
 xns1 bot1 snap t1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
 xnt1 t1 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
-xpd2 bot2 b VREF VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ recharge, 2 units
-xph2 bot2 TRIM1 VREF VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ holds an unselected group at VREF
+xpd2 bot2 b VREF VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ recharge, 2 units, as stiff as xpd0 a unit
+xph2 bot2 TRIM1 VREF VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ holds an unselected group at VREF, as stiff as xpd2
 xnd2 bot2 b t2 VSS sg13_lv_nmos w=0.15u l=5.47u ng=1 $ slow fall, 132 kOhm for 2 units
 xns2 bot2 snap t2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
 xnt2 t2 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
-xpd3 bot3 b VREF VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 $ recharge, 4 units
-xph3 bot3 TRIM2 VREF VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 $ holds an unselected group at VREF
+xpd3 bot3 b VREF VDD sg13_lv_pmos w=4.5u l=0.13u ng=3 $ recharge, 4 units, as stiff as xpd0 a unit
+xph3 bot3 TRIM2 VREF VDD sg13_lv_pmos w=4.5u l=0.13u ng=3 $ holds an unselected group at VREF, as stiff as xpd3
 xnd3 bot3 b t3 VSS sg13_lv_nmos w=0.15u l=2.69u ng=1 $ slow fall, 66 kOhm for 4 units
 xns3 bot3 snap t3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
 xnt3 t3 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
-xpd4 bot4 b VREF VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ recharge, 8 units
-xph4 bot4 TRIM3 VREF VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ holds an unselected group at VREF
+xpd4 bot4 b VREF VDD sg13_lv_pmos w=9u l=0.13u ng=6 $ recharge, 8 units, as stiff as xpd0 a unit
+xph4 bot4 TRIM3 VREF VDD sg13_lv_pmos w=9u l=0.13u ng=6 $ holds an unselected group at VREF, as stiff as xpd4
 xnd4 bot4 b t4 VSS sg13_lv_nmos w=0.15u l=1.3u ng=1 $ slow fall, 33 kOhm for 8 units
 xns4 bot4 snap t4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ late phase, through the select switch
 xnt4 t4 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
