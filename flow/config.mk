@@ -26,10 +26,13 @@ export MAKE_TRACKS = $(ORCIP_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(ORCIP_FLOW)/fastroute.tcl
 
 # clock tree
-# The Liberty's fanout limit of 8 holds on the clock nets too. With buffers 100 um apart the
-# root buffer of clk drove 16 leaf buffers; at 50 um the tree gets a level between them.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 50
+# The Liberty's fanout limit of 8 holds on the clock nets too: leaves of 8 sinks at most, and
+# buffers 50 um apart. The clocks run at 4 MHz and less, so the smallest buffer serves: a buf_8
+# spent seven times buf_1's energy an edge. Without -no_insertion_delay the tree padded every
+# branch beside a clock gate with delay buffers (14 of them, 0.9 uW at the typical corner), and
+# without -dont_use_dummy_load it loaded short branches with dummy buffers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 50 \
+  -sink_clustering_size 8 -buf_list sg13g2_buf_1 -no_insertion_delay -dont_use_dummy_load
 
 # The platform's decap cells are left out of the fill.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

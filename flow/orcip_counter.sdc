@@ -40,3 +40,20 @@ set_false_path -hold -from [get_ports {test rst_n}]
 # We leave it 50 ns of the period for its wiring and setup, and no hold time.
 set_output_delay -clock clk -max 50 [get_ports {code[*] valid test_en}]
 set_output_delay -clock clk -min 0 [get_ports {code[*] valid test_en}]
+
+# clock gates
+# clk_mid, clk_sync and clk_end are each an OR of clk and an inverted enable, launched by rising
+# edges of clk (rtl/orcip_counter.sv). OpenSTA infers the gate's check: the enable must settle
+# before clk falls at the gate (setup), and must not move before the rising edge that launched it
+# has reached the gate (hold). For that hold it paired the enable of one edge with the edge a
+# period earlier, which met by 250 ns whatever the delays; a hold multiplier of -1 pairs it with
+# its own edge. The enable is the gate's input that no clock reaches. (fire_high_clk is a latch
+# and an AND, whose check OpenSTA pairs with the right edges.)
+foreach gated {clk_mid clk_sync clk_end} {
+  set gate [get_cells -of_objects [get_pins -of_objects [get_nets $gated] -filter "direction == output"]]
+  foreach pin [get_pins -of_objects $gate -filter "direction == input"] {
+    if {[llength [get_property $pin clocks]] == 0} {
+      set_multicycle_path -hold -1 -through $pin
+    }
+  }
+}

@@ -6,6 +6,11 @@
 // residue of a pulse that straddles a window end is carried into the next code. A change of the
 // test pin takes effect at a window end, and test_en follows one cycle later, so that the valid
 // code of the last window before the change still goes out with the mode it was counted in.
+//
+// Power: a register takes a clock edge only where it can change. The upper bits of the Gray
+// count take one pulse in eight; of the window position, two bits take every edge and four one
+// edge in four; the synchronisers take the two edges before a window end, and the window's
+// results the window end and the edge after it (see "clock gates").
 `timescale 1ns / 1ps
 
 module orcip_counter (
@@ -20,6 +25,10 @@ module orcip_counter (
 
   localparam int CountBits = 12;
 
+  // the last cycle of a window, counted from 0
+  localparam logic [9:0] NormalLast = 10'd63;
+  localparam logic [9:0] TestLast = 10'd1023;
+
   function automatic logic [CountBits-1:0] gray_to_binary(input logic [CountBits-1:0] gray);
     logic [CountBits-1:0] binary;
     binary[CountBits-1] = gray[CountBits-1];
@@ -28,31 +37,123 @@ module orcip_counter (
   endfunction
 
   // fire domain
-  logic [CountBits-1:0] fire_gray;
-  logic [CountBits-1:0] fire_binary;
+  // The low FireLowBits of the Gray count take every pulse. The upper bits can change only on the
+  // pulse that carries out of the low ones (their binary value all ones), one pulse in eight, and
+  // take only those: a latch, open while fire is low, holds the carry through the pulse, and an
+  // AND passes that pulse alone. The carry settles within a few ns of a rising edge, while fire is
+  // high (110 ns at least), and fire is low for 15 ns at least, so the gated clock has no
+  // glitch. The carry depends on the upper bits themselves (through the binary value), which the
+  // latch, unlike a plain gate, keeps out of a timing loop. On any pulse one bit changes, so the
+  // sample in the clk domain still sees at most one bit in motion.
+  localparam int FireLowBits = 3;
 
-  assign fire_binary = gray_to_binary(fire_gray) + 1'b1;
+  logic [FireLowBits-1:0]         fire_low;
+  logic [CountBits-1:FireLowBits] fire_high;
+  logic [CountBits-1:0]           fire_gray, fire_binary, fire_next_binary, fire_next;
+  logic                           fire_carry, fire_carry_held, fire_high_clk;
 
-  always_ff @(posedge fire or negedge rst_n) begin
-    if (!rst_n) fire_gray <= '0;
-    else fire_gray <= fire_binary ^ (fire_binary >> 1);
+  assign fire_gray        = {fire_high, fire_low};
+  assign fire_binary      = gray_to_binary(fire_gray);
+  assign fire_next_binary = fire_binary + 1'b1;
+  assign fire_next        = fire_next_binary ^ (fire_next_binary >> 1);
+  assign fire_carry       = &fire_binary[FireLowBits-1:0];
+
+  always_latch begin
+    if (!fire) fire_carry_held = fire_carry;
   end
 
-  // reset release and synchronisers
-  logic [1:0] reset_sync;
+  assign fire_high_clk = fire & fire_carry_held;
+
+  always_ff @(posedge fire or negedge rst_n) begin
+    if (!rst_n) fire_low <= '0;
+    else fire_low <= fire_next[FireLowBits-1:0];
+  end
+
+  always_ff @(posedge fire_high_clk or negedge rst_n) begin
+    if (!rst_n) fire_high <= '0;
+    else fire_high <= fire_next[CountBits-1:FireLowBits];
+  end
+
+  // window position
+  // A window is made of 64-cycle blocks: position counts the cycles of a block up to 63, and
+  // blocks_left the blocks that follow the running one (0 in normal mode, 15 to 0 in test mode).
+  // The window ends at position 63 of its last block. A window end starts the next window at
+  // position 63 - last[5:0] (0 for both lengths) with last[9:6] blocks to follow, after the mode
+  // that the same edge sets; a reset starts it as a normal window.
+  logic       mode, next_mode;
+  logic [9:0] last, next_last;
+  logic [1:0] cycle_low;
+  logic [5:2] cycle_mid;
+  logic [5:0] position, start, next_start;
+  logic [3:0] blocks_left;
+  logic       window_end;
   logic       clk_rst_n;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  assign last       = mode ? TestLast : NormalLast;
+  assign next_last  = next_mode ? TestLast : NormalLast;
+  assign start      = ~last[5:0];
+  assign next_start = ~next_last[5:0];
+  assign position   = {cycle_mid, cycle_low};
+  assign window_end = (position == 6'd63) && (blocks_left == '0);
+
+  // clock gates on clk
+  // A gate is an OR of clk and its inverted enable, with no latch. Every register behind an
+  // enable takes a rising edge of clk (or of a gate on clk), so the enable moves only just after a
+  // rising edge, while clk is high and holds the gate's output high; it has settled long before
+  // clk falls half a period later, and holds through the low half. The gated clock so falls with
+  // clk and rises at the next edge only if its enable is high, with no glitch: a gate passes the
+  // rising edge that ends the cycle in which its enable is high. No enable depends on a register
+  // behind its own gate, so no timing loop runs through a gate. An asynchronous reset can move an
+  // enable while clk is low, but only through the registers it resets, and every register behind
+  // a gate is held by the same reset then (reset_sync by rst_n, the others by clk_rst_n, which
+  // falls with reset_sync).
+  //   clk_mid:  the carries out of the two low bits of position (every window end is one);
+  //   clk_sync: the two edges before a window end, for the synchronisers;
+  //   clk_end:  the edges that end a block (the window end among them) and the edges that follow
+  //             them, for blocks_left, the window's results and the reset release; position is
+  //             held at start while reset, so the gate passes every edge then.
+  // keep: each gate is a two-input OR of clk and its enable, not merged into the enable's logic
+  (* keep *) logic en_mid, en_sync, en_end;
+  logic clk_mid, clk_sync, clk_end;
+
+  assign en_mid  = (cycle_low == 2'd3);
+  assign en_sync = (blocks_left == '0) && (position == 6'd61 || position == 6'd62);
+  assign en_end  = (position == 6'd63) || (position == start);
+
+  assign clk_mid  = clk | ~en_mid;
+  assign clk_sync = clk | ~en_sync;
+  assign clk_end  = clk | ~en_end;
+
+  always_ff @(posedge clk or negedge clk_rst_n) begin
+    if (!clk_rst_n) cycle_low <= NormalLast[1:0] ^ 2'b11;
+    else if (window_end) cycle_low <= next_start[1:0];
+    else cycle_low <= cycle_low + 1'b1;
+  end
+
+  always_ff @(posedge clk_mid or negedge clk_rst_n) begin
+    if (!clk_rst_n) cycle_mid <= NormalLast[5:2] ^ 4'hf;
+    else if (window_end) cycle_mid <= next_start[5:2];
+    else cycle_mid <= cycle_mid + 1'b1;
+  end
+
+  // reset release
+  logic [1:0] reset_sync;
+
+  always_ff @(posedge clk_end or negedge rst_n) begin
     if (!rst_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
   end
 
   assign clk_rst_n = reset_sync[1];
 
+  // synchronisers
+  // Two flops each, clocked only at the two edges before a window end: the first samples the count
+  // and test two edges before the window end, the second takes that sample one full period later,
+  // and the window end reads the second.
   logic [CountBits-1:0] gray_meta, gray_sync;
   logic [1:0]           test_sync;
 
-  always_ff @(posedge clk or negedge clk_rst_n) begin
+  always_ff @(posedge clk_sync or negedge clk_rst_n) begin
     if (!clk_rst_n) begin
       gray_meta <= '0;
       gray_sync <= '0;
@@ -64,22 +165,18 @@ module orcip_counter (
     end
   end
 
-  // window
-  logic [9:0]           cycle;
-  logic [9:0]           last_cycle;
-  logic                 window_end;
+  assign next_mode = test_sync[1];
+
+  // window end
   logic [CountBits-1:0] count, previous, delta;
   logic                 primed;
-  logic                 mode;
 
-  assign last_cycle = mode ? 10'd1023 : 10'd63;
-  assign window_end = (cycle == last_cycle);
-  assign count      = gray_to_binary(gray_sync);
-  assign delta      = count - previous;
+  assign count = gray_to_binary(gray_sync);
+  assign delta = count - previous;
 
-  always_ff @(posedge clk or negedge clk_rst_n) begin
+  always_ff @(posedge clk_end or negedge clk_rst_n) begin
     if (!clk_rst_n) begin
-      cycle    <= '0;
+      blocks_left <= NormalLast[9:6];
       previous <= '0;
       primed   <= 1'b0;
       mode     <= 1'b0;
@@ -89,20 +186,19 @@ module orcip_counter (
     end else begin
       valid   <= 1'b0;
       test_en <= mode;
+      if (window_end) blocks_left <= next_last[9:6];
+      else if (position == 6'd63) blocks_left <= blocks_left - 1'b1;
       if (window_end) begin
-        cycle    <= '0;
         previous <= count;
         // The window that follows a reset or a change of mode is not given out: its start was
         // not a window end of the same mode.
-        primed   <= (test_sync[1] == mode);
-        mode     <= test_sync[1];
+        primed   <= (next_mode == mode);
+        mode     <= next_mode;
         if (primed) begin
           valid <= 1'b1;
           if (mode) code <= (delta > 12'd1023) ? 10'd1023 : delta[9:0];
           else code <= (delta > 12'd63) ? 10'd63 : delta[9:0];
         end
-      end else begin
-        cycle <= cycle + 1'b1;
       end
     end
   end
