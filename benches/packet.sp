@@ -1,15 +1,41 @@
 packet: charge, width dependence, SUM step and injection with the integrator at 7.5 uA
 
-* Runs code 15 (the largest fall current) and the code that trims this corner's packet to
-* 2 pC, computed as scripts/gain_trim.py does from Q(code 8) measured here. Each code runs at
-* its own balancing period, once at Tp and once at 0.8 Tp; the trimmed code runs once more
-* with VREF at 0.90 V, so that dQ/dVREF gives the capacitance and Q - C x VREF the charge
-* that the switches inject into SUM.
+* Seven transient runs, each at the period that balances its packet against 7.5 uA, each
+* measured over packets 3 to 5:
+*   1    code 8, VRST 0.55 V: Q(code 8), and from it the code that trims this corner's packet
+*        to 2 pC, computed as scripts/gain_trim.py does
+*   2, 3 code 15 (the largest fall current) at Tp and at 0.8 Tp
+*   4, 5 the trim code at Tp and at 0.8 Tp; run 4 also gives SUM's rest level
+*   6, 7 the trim code at Tp with VRST at SUM's rest level of run 4, at VREF 1.00 V and 0.90 V,
+*        with reltol 1e-5 and a 0.1 ns step
+* Figures (charges are a packet):
+*   q8_pc, trim_code         run 1's charge, and the code that it asks for
+*   q_pc_c15, q_pc_trim      charge at Tp, code 15 and the trim code (runs 2 and 4)
+*   q_width_pct(_c15, _trim) |Q(Tp) - Q(0.8 Tp)| / Q(Tp) in %; q_width_pct is the larger (row packet_width)
+*   sum_step_mv(_c15, _trim) largest |V(SUM) - V(VCM)| while packets are taken; sum_step_mv is the larger
+*                            (row packet_sum_step)
+*   out_low_v(_c15, _trim), out_peak_v   OUT's lowest and highest levels
+*   q_sensor_fc              charge lost through the sensor's 1 MOhm while SUM moves
+*   pkt_power_uw             power from VDD (the packet's VDD pin), average over the packets
+*   sum_rest_mv              V(SUM) - V(VRST) at rest in run 4, over the 10 ns before a FIRE edge:
+*                            the integrator's offset as TOP sees it
+*   c_ref_pf                 dQ/dVREF from runs 6 and 7: the selected units
+*   q_inject_fc              Q - c_ref_pf x VREF with VRST at 0.55 V (run 4): all that SUM gives
+*                            beyond the selected units' charge
+*   q_switch_fc              Q - c_ref_pf x VREF with VRST at SUM's rest level (run 6): the
+*                            switches' own charge, with no offset charge in it
+*   q_offset_fc              q_inject_fc - q_switch_fc = Q(run 4) - Q(run 6): the offset charge,
+*                            sum_rest_mv times the whole of TOP's capacitance (every unit and the
+*                            wiring), which the trim takes out with the gain; run 4's coarser step
+*                            puts about 0.1 fC of numerical error in it (slow)
+*   sum_rest_null_mv         V(SUM) - V(VRST) at rest in run 6, what is left of the offset there
+* Positive charge flows out of SUM into the packet.
 
 .param tp = 140n
 .param per = {2e-12/7.5e-6}
 .param tdel = 30n
 .param vref = 1.0
+.param vrst = 0.55
 .param tb0 = 0
 .param tb1 = 0
 .param tb2 = 0
@@ -21,7 +47,7 @@ vpvdd vdd pvdd 0
 * references
 vvcm vcms 0 {0.55 + 0}
 rvcm vcms vcm 100
-vvrst vrsts 0 {0.55 + 0}
+vvrst vrsts 0 {vrst}
 rvrst vrsts vrst 100
 vvref vrefs 0 {vref}
 rvref vrefs vref 100
@@ -79,8 +105,15 @@ let olow = vector(2)
 let opeak = vector(2)
 let qsens = vector(2)
 let pwr = vector(2)
+let rest = vector(2)
 let c_ref_pf = 0
 let q_inject_fc = 0
+let sum_rest_mv = 0
+let vrst_null = 0.55
+let q_null_pc = 0
+let sum_rest_null_mv = 0
+let q_switch_fc = 0
+let q_offset_fc = 0
 
 * Q(code 8) from packets 2 and 3 at the period of 2 pC, and the code it asks for
 tran 0.2n $&tstop
@@ -133,6 +166,9 @@ foreach k 0 1
   let opeak[$k] = opk
   let qsens[$k] = abs(qs/3/1e6*1e15)
   let pwr[$k] = 1e6*ivdd*vdda
+  meas tran vsr avg v(sum) from=$&t2 to=$&tstop
+  meas tran vrr avg v(vrst) from=$&t2 to=$&tstop
+  let rest[$k] = 1e3*(vsr - vrr)
   alterparam tp = 112n
   reset
   tran 0.2n $&tstop
@@ -140,24 +176,40 @@ foreach k 0 1
   let qw[$k] = abs(100*(qt[$k] - qb/3*1e12)/qt[$k])
 end
 
-* the trimmed code again with VREF at 0.90 V, at the period that balances it
-let per = 0.9*qt[1]*1e-12/7.5e-6
+* the trim code with VRST at SUM's rest level of run 4 (sum_rest_mv), at VREF 1.00 and 0.90 V
+let sum_rest_mv = rest[1]
+* q_switch_fc is 10 x Q(0.90 V) - 9 x Q(1.00 V): reltol 1e-5 and a 0.1 ns step here hold it
+* within 0.07 fC of reltol 1e-6 and 0.05 ns at slow, where the bench's 1e-4 and 0.2 ns left 0.35 fC
+let vrst_null = 0.55 + sum_rest_mv*1e-3
+alterparam vrst = $&vrst_null
+let per = qt[1]*1e-12/7.5e-6
 let t1 = 20e-9 + 2*per
 let t2 = t1 + 3*per
 let tstop = t2 + 10e-9
 alterparam per = $&per
 alterparam tp = 140n
+reset
+option reltol=1e-5
+tran 0.1n $&tstop
+meas tran qn integ i(vpsum) from=$&t1 to=$&t2
+meas tran vsn avg v(sum) from=$&t2 to=$&tstop
+meas tran vrn avg v(vrst) from=$&t2 to=$&tstop
+let q_null_pc = qn/3*1e12
+let sum_rest_null_mv = 1e3*(vsn - vrn)
+let per = 0.9*q_null_pc*1e-12/7.5e-6
+let t1 = 20e-9 + 2*per
+let t2 = t1 + 3*per
+let tstop = t2 + 10e-9
+alterparam per = $&per
 alterparam vref = 0.9
 reset
-tran 0.2n $&tstop
+option reltol=1e-5
+tran 0.1n $&tstop
 meas tran qv integ i(vpsum) from=$&t1 to=$&t2
-meas tran vsr avg v(sum) from=$&t2 to=$&tstop
-meas tran vrr avg v(vrst) from=$&t2 to=$&tstop
-let c_ref_pf = (qt[1] - qv/3*1e12)/0.1
+let c_ref_pf = (q_null_pc - qv/3*1e12)/0.1
 let q_inject_fc = 1e3*(qt[1] - c_ref_pf*1.0)
-* C x (V_SUM - V_VRST) at rest is the part that the integrator's offset sets; the rest is the switches'
-let sum_rest_mv = 1e3*(vsr - vrr)
-let q_switch_fc = q_inject_fc - c_ref_pf*sum_rest_mv
+let q_switch_fc = 1e3*(q_null_pc - c_ref_pf*1.0)
+let q_offset_fc = q_inject_fc - q_switch_fc
 
 let q_pc_c15 = qt[0]
 let q_width_pct_c15 = qw[0]
@@ -176,6 +228,6 @@ let pkt_power_uw = vecmax(pwr)
 print q8_pc trim_code q_pc_c15 q_width_pct_c15 sum_step_mv_c15 out_low_v_c15
 print q_pc_trim q_width_pct_trim sum_step_mv_trim out_low_v_trim
 print q_width_pct sum_step_mv out_low_v out_peak_v q_sensor_fc pkt_power_uw
-print c_ref_pf q_inject_fc sum_rest_mv q_switch_fc
+print c_ref_pf q_inject_fc sum_rest_mv q_switch_fc q_offset_fc sum_rest_null_mv
 .endc
 .end

@@ -204,3 +204,13 @@ Clamp's gate contacts outside the poly
 --------------------------------------
 The first clamp layout ended the switch's gate bar at the outer fingers' edges, where a
 contact is wider than a finger (Cnt.g). The bar now runs 0.1 um past each end finger.
+
+Packet bench counted offset charge as switch charge
+---------------------------------------------------
+The packet bench took the switches' charge as the charge beyond Cref x VREF less Cref times
+SUM's rest offset. But all of TOP's capacitance (the unselected trim units and about 0.1 pF of
+wiring) carries the offset, so 1 to 2.3 fC of offset stayed in the figure, and the two-point
+extrapolation through VREF amplified the solver's error tenfold (0.35 fC at slow). The bench
+now runs the trim code twice more with VRST at SUM's rest level, at a finer step, and takes the
+switches' own charge from those runs. It then read -2.07 fC at slow, and the SUM switch's PMOS
+went from 17 to 19.2 um: -1.5 to +1.5 fC at the three corners and the four crossings.

@@ -86,7 +86,7 @@ xg6 sumon sumoff VDD VSS packet_drv
 xsrn TOP rston VRST VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ rest switch ~200 Ohm at tt
 xsrp TOP rstoff VRST VRST sg13_lv_pmos w=30u l=0.13u ng=12 $ 1.5x n: nulls the charge left on TOP at turn-off
 xssn TOP sumon SUM VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ SUM switch ~200 Ohm at tt, 1.3 kOhm at ss
-xssp TOP sumoff SUM VRST sg13_lv_pmos w=17u l=0.13u ng=8 $ 0.85x n nulls the net charge into SUM at tt
+xssp TOP sumoff SUM VRST sg13_lv_pmos w=19.2u l=0.13u ng=8 $ 0.96x n: 17u left -2.2 fC of switch charge in SUM at ss_cold_bcs; 19.2u, -1.5 to +1.5 fC at the 7 corners (benches/packet.sp, extracted)
 
 * bottom-plate phase z: set by y, so that the fall starts as TOP goes on SUM; reset once rston is high, so that
 * the recharge never lifts a floating TOP. Two NOR gates in place of a second starved delay: about 120 fC a
