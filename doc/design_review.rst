@@ -273,3 +273,53 @@ two serious faults at the corners.
        falls to about 40 degrees for up to 35 ns, in overload only.
      - None: charge is conserved and the count in overload is 63.
      - Not covered by a row.
+
+Review of the gated counter
+===========================
+
+The counter was changed so that each register takes a clock edge only where it can change,
+to meet the plan's 5 uW for the counter (25.7 uW before). A fresh reviewer read only the
+specification and the plan with the changed "Logic" text, worked the counter's sequences edge
+by edge, and read OpenSTA's source and the kit's Liberty for numbers. It found the counting,
+the Gray split, the carry latch, the synchronisers (each stage still has 250 ns), reset and
+the test-mode sequence sound, and no major fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - minor (its effect major)
+     - The hold check of each OR gate (clk OR NOT enable) is moved to its own edge by a hold
+       multiplier of -1 on the gate's enable pin, found by its net's name. Were synthesis to
+       rename the net or merge the gate, OpenSTA would warn and go on, and the check would
+       pass by a period whatever the delays; a late clk at clk_end's gate would then give a
+       second valid and a wrong code.
+     - The SDC stops the flow with an error unless each of clk_mid, clk_sync and clk_end is
+       one net driven by one gate with exactly one input that no clock reaches.
+     - ``flow`` bench: the flow fails at its first timing step otherwise.
+   * - G2
+     - minor
+     - With fire's clock at a 50 % duty, the carry latch's path to the AND gate would be
+       timed against 62.5 ns where FIRE is low for only 15 ns.
+     - None needed: the SDC already gives fire the waveform {0 110}, high 110 ns of 125 ns.
+     - ``flow`` bench, setup at slow and fast.
+   * - G3
+     - minor
+     - The power figure's activity comes from a zero-delay simulation of the routed netlist
+       with the kit's cell models, where event order can differ from the silicon's; a netlist
+       that never saw a window end would show too little activity.
+     - The power bench checks its own codes: every valid code in the dumped windows must be
+       60 (7.5 uA), and a run with no code fails.
+     - ``flow`` bench (``flow/power_tb.sv``, ``flow/power.tcl``).
+   * - G4
+     - minor
+     - 25.7 uW came from propagated activity and 4.5 uW from simulated activity, so the two
+       do not compare.
+     - Both are quoted by method: the ungated counter measured the new way draws 28.8 uW.
+     - README, counter power.

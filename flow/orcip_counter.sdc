@@ -49,11 +49,25 @@ set_output_delay -clock clk -min 0 [get_ports {code[*] valid test_en}]
 # period earlier, which met by 250 ns whatever the delays; a hold multiplier of -1 pairs it with
 # its own edge. The enable is the gate's input that no clock reaches. (fire_high_clk is a latch
 # and an AND, whose check OpenSTA pairs with the right edges.)
+# A gate that is not found stops the flow: without the multiplier its hold check would pass
+# by a period whatever the delays.
 foreach gated {clk_mid clk_sync clk_end} {
-  set gate [get_cells -of_objects [get_pins -of_objects [get_nets $gated] -filter "direction == output"]]
+  set nets [get_nets -quiet $gated]
+  if {[llength $nets] != 1} {
+    error "orcip_counter.sdc: no single net $gated"
+  }
+  set gate [get_cells -of_objects [get_pins -of_objects $nets -filter "direction == output"]]
+  if {[llength $gate] != 1} {
+    error "orcip_counter.sdc: no single gate drives $gated"
+  }
+  set enables 0
   foreach pin [get_pins -of_objects $gate -filter "direction == input"] {
     if {[llength [get_property $pin clocks]] == 0} {
       set_multicycle_path -hold -1 -through $pin
+      incr enables
     }
+  }
+  if {$enables != 1} {
+    error "orcip_counter.sdc: the gate of $gated has $enables inputs that no clock reaches, one wanted"
   }
 }
