@@ -36,11 +36,12 @@ at four crossings with ``make crossings``, whose corners live in
      - wcs
 
 Every block kept working and met every row at every crossing. The figures below come from
-that run (2026-12-24, on the tree of commit 22e9eca before the whole-core benches took the
-merged netlists), with the integrator, comparator, one-shot and packet simulated from Magic's
-netlists of their layouts, one device a finger, and the bias block from its schematic. None
-of these benches includes the overload clamp. The packet bench runs at code 15 and at the code that trims each crossing's
-packet to 2 pC (12 with bcs, 3 with wcs), and gives the worse of the two.
+``make crossings`` on commit 7e05f53 (2026-12-24), with the integrator, comparator, one-shot
+and packet simulated from Magic's netlists of their layouts, fingers merged, and the bias
+block from its schematic. None of these benches includes the overload clamp. The packet bench
+runs at code 15 and at the code that trims each crossing's packet to 2 pC (12 with bcs, 3
+with wcs), and gives the worse of the two. The last two rows are the plan's budgets for the
+packet, printed by the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -55,55 +56,72 @@ packet to 2 pC (12 with bcs, 3 with wcs), and gives the worse of the two.
      - 110 to 170
      - 114.8
      - 116.2
-     - 138.7
+     - 138.8
      - 161.3
    * - oneshot_trearm (ns)
      - 15 to 30
-     - 24.0
+     - 23.9
      - 19.8
-     - 22.8
-     - 25.7
+     - 22.7
+     - 25.6
    * - oneshot_spacing (ns)
      - at least 125
-     - 138.8
+     - 138.7
      - 136.0
      - 161.5
      - 187.0
    * - comparator_delay (ns)
      - at most 25
-     - 19.7
-     - 17.3
-     - 17.3
-     - 18.6
+     - 19.4
+     - 17.0
+     - 17.0
+     - 18.3
    * - packet_width (%)
      - at most 0.1
-     - 0.0035
-     - 0.0129
-     - 0.0065
-     - 0.0046
+     - 0.0013
+     - 0.0078
+     - 0.0080
+     - 0.0068
    * - packet_sum_step (mV)
      - at most 100
-     - 51.5
-     - 71.0
-     - 69.1
-     - 68.3
+     - 45.0
+     - 62.5
+     - 61.3
+     - 60.4
    * - stability, worse of fired and at rest (deg)
      - at least 60
-     - 68.2
-     - 65.7
-     - 75.1
-     - 74.3
+     - 72.5
+     - 69.5
+     - 78.3
+     - 77.6
    * - test_current, mean +- 3 sigma of 30 samples (uA)
      - 3.9 to 4.1
-     - 3.972 to 4.028
-     - 3.968 to 4.017
-     - 3.968 to 4.017
-     - 3.971 to 4.019
+     - 3.971 to 4.021
+     - 3.968 to 4.011
+     - 3.968 to 4.011
+     - 3.971 to 4.013
+   * - packet power at 7.5 uA (uW), plan
+     - at most 5
+     - 2.59
+     - 2.86
+     - 2.93
+     - 4.73
+   * - packet switches' charge into SUM (fC), plan
+     - -2 to 2
+     - -1.51
+     - +0.82
+     - +0.50
+     - +1.19
 
 The one-shot's pulse sets the tightest margins. Its ramp capacitor and its supply only cancel
 where they move together, so Tp is shortest with small capacitors at low supply (114.8 ns at
 ss_cold_bcs, 4.4 % above the limit) and longest with large capacitors at high supply (161.3
-ns at ff_hot_wcs). The lowest OUT seen in the packet bench is 0.412 V (ff_hot_low_bcs, code
-15), inside the band that the integrator is shown to hold in the README. The packet's
-dynamic power reaches 5.4 uW at ff_hot_wcs, over the plan's 5 uW, and is listed in
-``signoff/pending``.
+ns at ff_hot_wcs). The lowest OUT seen in the packet bench is 0.420 V (ff_hot_low_bcs, code
+15), inside the band that the integrator is shown to hold in the README. The OTA's offset
+adds a fixed 8.3 to 12.1 fC a packet on the top plates at the crossings, which the trim takes
+out with the gain.
+
+The first run of the crossings, on commit 22e9eca before the packet's second delay became a
+latch and its SUM switch was resized, gave the packet 5.4 uW at ff_hot_wcs, a SUM excursion of up to 71.0 mV and a
+stability margin of 65.7 deg at ff_hot_low_bcs. The one-shot's and the comparator's figures
+moved by less than 0.5 ns between the two runs.

@@ -214,3 +214,21 @@ extrapolation through VREF amplified the solver's error tenfold (0.35 fC at slow
 now runs the trim code twice more with VRST at SUM's rest level, at a finer step, and takes the
 switches' own charge from those runs. It then read -2.07 fC at slow, and the SUM switch's PMOS
 went from 17 to 19.2 um: -1.5 to +1.5 fC at the three corners and the four crossings.
+
+Counter's gated clocks and the timing tool
+------------------------------------------
+The first gated counter put its OR-type clock gates (clk OR NOT enable) behind registers that
+their own enables depended on. OpenSTA broke the timing loops that made at arcs of its own
+choosing, which left some enable paths untimed and, in one attempt, let a gated clock fall back
+to the full clock rate in the power report. It also paired each OR gate's hold check with the
+clock edge a period early, so that check passed by 250 ns whatever the delays. The window
+counter was rebuilt so that no enable depends on a register behind its own gate, the fire
+domain's gate keeps a latch, and the SDC moves each OR gate's hold check onto its own edge
+and stops the flow if a gate is not found.
+
+Counter power from propagated activity
+--------------------------------------
+The first power report propagated activity from the inputs, which gives a register's output
+no activity and says nothing true of a gated clock. The flow bench now simulates the routed
+netlist in Icarus for four windows at 7.5 uA, checks that each of their codes reads 60, and
+reads every pin's activity from that run: 28.8 uW for the ungated counter, 4.5 uW gated.

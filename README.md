@@ -32,39 +32,41 @@ scale cannot leave charge on Cf to be counted later.
 
 ## Results
 
-The figures below come from the sign-off run of `bash .ci/run` on a fresh clone at commit
-5a9f275 (2026-12-24), with the integrator, comparator, one-shot and packet simulated from
-Magic's netlists of their drawn layouts (capacitance extracted, fingers merged), and the bias
-block and the overload clamp from their schematics. The verdict of that run is
-`SIGNOFF OPEN`: every row that has its bench is met, and the rest stand in
-`signoff/pending`. The linearity, gain and start-up benches use shorter records than the
-first cut (pulses 2 to 4, pulses 3 to 8, 30 us); on the waveforms of the full-length run at
-commit 22e9eca, at every corner, the shorter records move inl, offset and every N by less
-than 0.0002 LSB and leave the start-up figure at 0. Each cell gives the worst figure at that
-corner.
+The figures below come from `signoff run` of every configuration in `signoff/` at commit
+93008f3 (2026-12-24), with the integrator, comparator, one-shot, packet and overload clamp
+simulated from Magic's netlists of their drawn layouts (capacitance extracted, fingers merged)
+and the bias block from its schematic. Every configuration ends in `SIGNOFF PASS`, and
+`signoff/pending` is empty. The model's rows use the parameters that the same run measured on
+those extracted blocks. Each cell gives the worst figure at that corner. `doc/datasheet.rst`
+has the pins, the operation and the curves.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | inl | <= 0.5 LSB | 0.035 | 0.033 | 0.041 | linearity |
 | offset | <= 0.5 LSB | 0.219 | 0.206 | 0.272 | linearity |
-| gain_error at 0 / 27 / 85 C | <= 1.5 LSB | 0.04 / 0.01 / 0.07 | 0.33 / 0.37 / 0.46 | 0.29 / 0.26 / 0.21 | gain |
-| trim code chosen at 27 C (untrimmed N at 7.5 uA) | | 7 (58.82) | 3 (53.69) | 12 (65.07) | gain |
+| gain_error at 0 / 27 / 85 C | <= 1.5 LSB | 0.06 / 0.02 / 0.05 | 0.34 / 0.38 / 0.46 | 0.31 / 0.28 / 0.24 | gain |
+| trim code chosen at 27 C (untrimmed N at 7.5 uA) | | 7 (58.84) | 3 (53.68) | 12 (65.10) | gain |
 | test_current, mean +- 3 sigma of 30 samples | 3.9 to 4.1 uA | 3.971 to 4.025 | 3.972 to 4.028 | 3.971 to 4.019 | testcurrent |
-| power at 7.5 uA | <= 130 uW | 95.0 | | | power |
+| dnl, model | <= 0.5 LSB | 0.033 | 0.024 | 0.030 | model |
+| missing_codes, model | 0 | 0 | 0 | 0 | model |
+| model_agreement, rate at 7.5 uA against the core | <= 1 % | 0.031 | 0.012 | 0.008 | model |
+| enob (stretch), fine code; count alone in brackets | >= 5.5 bit | 6.26 (5.42) | 6.21 (5.41) | 6.24 (5.43) | model |
+| power at 7.5 uA | <= 130 uW | 95.8 | | | power |
 | convert_tt, code of the second window at 4.0 uA | 31 to 33 | 32 | | | convert |
 | convert, untrimmed | 26 to 38 | 32 | 29 | 34 | convert |
-| stability, phase margin (packet fired / at rest) | >= 60 deg | 76.2 / 76.5 | 88.1 / 79.6 | 69.0 / 70.4 | stability |
+| stability, phase margin (packet fired / at rest) | >= 60 deg | 76.1 / 76.5 | 87.6 / 79.6 | 68.9 / 70.4 | stability |
 | startup, settling after the supply ramp (0: settled before the ramp ended) | <= 10 us | 0 | 0 | 0 | startup |
-| dnl, missing_codes, model_agreement, enob | | not built | | | model |
-| logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
+| logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic |
+| flow: setup / hold slack at slow, at fast | >= 0 ns | 13.82 / 0.332, 14.38 / 0.115 | | | flow |
+| flow: route violations | 0 | 0 | | | flow |
 
-The offset now holds the keep-alive's 0.16 to 0.18 LSB. The project's own rows hold the
-plan's block budgets at every corner in the same run:
+The offset holds the keep-alive's 0.16 to 0.18 LSB. The project's own rows hold the plan's
+block budgets at every corner in the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| packet_width, charge at Tp against 0.8 Tp, code 15 and the trim code | <= 0.1 % | 0.003 | 0.016 | 0.009 |
-| packet_sum_step, SUM excursion, code 15 and the trim code | <= 100 mV | 55.3 | 45.2 | 63.1 |
+| packet_width, charge at Tp against 0.8 Tp, code 15 and the trim code | <= 0.1 % | 0.003 | 0.003 | 0.007 |
+| packet_sum_step, SUM excursion, code 15 and the trim code | <= 100 mV | 54.1 | 44.3 | 61.6 |
 | oneshot_tp | 110 to 170 ns | 136.2 | 136.7 | 134.9 |
 | oneshot_trearm | 15 to 30 ns | 24.1 | 27.3 | 22.3 |
 | oneshot_spacing | >= 125 ns | 160.4 | 164.0 | 157.2 |
@@ -73,36 +75,91 @@ plan's block budgets at every corner in the same run:
 | keepalive | 10.8 to 30 nA | 20.9 | 19.6 | 22.5 |
 | ota_offset, mean +- 3 sigma of 30 samples at tt | -10 to 10 mV | -3.65 to 3.96 | | |
 
-Other figures of the same run: VCM moves by at most 3.8 mV in the convert bench; OUT spans
-0.44 to 0.71 V while converting 4.0 uA; the loop crosses over at 19.0 to 35.9 MHz. The
-packet bench's charge injected into SUM is 7 to 14 fC a packet, against the plan's 2 fC
-(listed in `signoff/pending`): most of it is the OTA's offset of about 4 mV times Cref, a
-fixed charge a packet that the trim takes out with the rest of the gain.
+The packet bench at each corner on commit 7e05f53 (`signoff sim signoff/orcip.toml packet
+--corner C`, the circuit of the run above) gives the rest of the packet's budgets. Its
+switches put 0.08, -1.34 and +1.51 fC into SUM a packet at tt, slow and fast (plan: 2 fC),
+measured with VRST at SUM's rest level so that the OTA's offset drops out. The offset of 3.6
+to 4.6 mV on the top plates' 2.45 pF adds a fixed 9.4 to 10.0 fC a packet, which the trim
+takes out with the gain. The packet draws 3.39, 2.64 and 4.62 uW from VDD at 7.5 uA (plan:
+5 uW).
+
+### Model, logic and flow
+
+`model/orcip_model.sv` is the core written on OUT in real numbers, one section a block:
+dV_OUT/dt = -(I_in + I_off + I_keep + TESTEN x I_test) / Cf between the integrator's swing
+limits, the comparator firing td_cmp after OUT falls below VTH, the one-shot's Tp and Trearm
+with level retrigger, and each packet adding Q_eff(trim) / Cf with a time constant tau. The
+model bench (`scripts/model_bench.py`) measures every parameter at the corner it runs: Tp,
+Trearm and the one-shot's delay, the comparator's delay, the test current and keep-alive
+from the bias block, I_off, Cf and the swing from the membrane with no packets, and Q_eff
+with the integrator, packet and sensor at the rate of 7.5 uA with a bench pulse of that
+corner's Tp, at trim codes 0, 1, 2, 4 and 8. The other codes are their sums: on the first
+packet, run at all 16 codes, every code agreed with its sum within 0.02 fC. It chooses the trim on the model, runs the whole core at 7.5 uA with
+that trim, and then the model with the RTL counter in Icarus: a ramp from 0 to 8 uA over 4096
+windows for DNL and missing codes, and a 1.02 kHz sine at -0.5 dBFS over 4096 windows for
+ENOB. The count alone gives 5.4 bits, the first-order shaped quantisation of a residue
+carried from window to window. The enob row uses a fine code that interpolates the pulse
+count between the pulses around each window end; it needs the CLK cycle of the last pulse
+before each window end and of the first after it, which the counter does not give yet.
+
+`benches/logic_tb.sv` checks the counter around the model every clock cycle against the
+window rules: codes at several currents, saturation at 63 and 1023, test mode entered and
+left mid-window and at a window end, test mode with no sensor current (514 to 515 with the
+keep-alive), reset mid-window, and the fastest retrigger in test mode (125 ns spacing, 1023).
+`benches/reset_tb.sv` counts outputs that are X or Z after a reset pulse with every input at
+a known level. `flow/` runs the kit's stock OpenROAD flow on the counter with CLK at 4 MHz,
+FIRE as its own clock in an asynchronous group, slow and fast corners and a 5 % derate
+(`scripts/flow_bench.py`). The counter clocks each register only where it can change: the
+upper Gray bits on the pulses that carry into them, the synchronisers at the two edges before
+a window end, and the window's results at its end. It draws 4.5 uW at the typical corner with
+the activity of a conversion at 7.5 uA, simulated on its routed netlist; the ungated counter
+drew 28.8 uW measured the same way. Its routed layout, from the flow bench's run on commit
+7e05f53:
+
+![counter](doc/flow/orcip_counter.png)
+
+### Planted faults
+
+Each planted fault is a patch in `tests/faults/` that sign-off applies to a copy, and each
+is caught in the run above.
+
+| fault | caught by |
+|---|---|
+| `itest_three_units.patch`: one of the four test-current mirror units left out | test_current |
+| `oneshot_rearm_cap_tenfold.patch`: the one-shot's rearm capacitor drawn ten times too large, in schematic and layout | missing_codes (the model's ramp loses its top codes) |
+| `window_one_short.patch`: the counter's normal window one clock cycle short | logic_bench |
+| `comparator_gate_on_inn.patch`: one finger of the comparator's pair with its gate on INN | lvs, in `signoff/orcip_comparator.toml` |
 
 ## Drawn blocks
 
-The integrator, the comparator, the one-shot and the packet with its trim array are drawn,
-each by a short KLayout script in `layout/` that places the kit's PCells one at a time and
-draws its own wires. `make layout` writes `build/gds/CELL.gds` and the picture
-`doc/layout/CELL.png` below. The bias block and the overload clamp are simulated from their
-schematics. Each drawn block has its own configuration (`signoff/orcip_CELL.toml`, kind
-analog) with drc, lvs and extraction (capacitance only) and rows on the block alone, on its
-extracted netlist; `signoff/orcip.toml` simulates the extracted netlist of each of them.
-`layout/rules.py` measures LU.b part by part and the wide-line spacings on every drawn block
-in CI.
+The integrator, the comparator, the one-shot, the packet with its trim array and the overload
+clamp are drawn, each by a short KLayout script in `layout/` that places the kit's PCells one
+at a time and draws its own wires. `make layout` writes `build/gds/CELL.gds` and the picture
+`doc/layout/CELL.png` below. The bias block is simulated from its schematic. Each drawn block
+has its own configuration (`signoff/orcip_CELL.toml`, kind analog) with drc, lvs and
+extraction (capacitance only) and rows on the block alone, on its extracted netlist;
+`signoff/orcip.toml` simulates the extracted netlist of each of them. `layout/rules.py`
+measures LU.b part by part and the wide-line spacings on every drawn block in CI.
 
-The blocks' own configurations all end in `SIGNOFF PASS` in the same CI run:
+The blocks' own configurations all end in `SIGNOFF PASS` in the same run at 93008f3:
 
 | block | area | wiring | rows on the extracted block alone (tt / slow / fast, or 30 samples at tt) |
 |---|---|---|---|
 | integrator | 14651 um2 | 440 fF | GBW >= 27 MHz: 32.9 / 35.7 / 28.5 MHz |
-| comparator | 587 um2 | 34 fF | delay from its trip point <= 25 ns: 19.7 to 20.3 ns; 30 samples 18.6 to 21.1 ns; offset 3 sigma 9.5 mV (<= 15) |
+| comparator | 587 um2 | 34 fF | delay from its trip point <= 25 ns: 19.8 / 20.3 / 19.7 ns; 30 samples 18.6 to 21.1 ns; offset, mean +- 3 sigma, -7.9 to 9.5 mV (within +-15) |
 | one-shot | 941 um2 | 98 fF | Tp 110 to 170 ns: 136.2 / 136.7 / 134.9 ns; 30 samples Tp 130.4 to 144.4 ns, Trearm 22.9 to 25.1 ns |
-| packet | 22817 um2 | 770 fF | charge at code 8, 1.76 to 2.24 pC: 2.037 / 2.230 / 1.844 pC; 30 samples 2.0356 to 2.0384 pC |
+| packet | 20318 um2 | 749 fF | charge at code 8, 1.76 to 2.24 pC: 2.037 / 2.230 / 1.843 pC; 30 samples 2.0353 to 2.0376 pC |
+| clamp | 466 um2 | 63 fF | OUT's recovery towards SUM in a 15 ns rearm gap >= 50 %: 99.96 / 67.6 / 99.97 %; TRIG after IN <= 2.5 ns: 0.64 / 1.02 / 0.44 ns |
+
+The clamp's recovery row follows from the overload: if the switch takes back a share f of
+OUT's distance below SUM in each gap, OUT's dip settles at 1/f times what one cycle leaves,
+so f >= 1/2 bounds it to twice that. At slow the switch's 2.4 kOhm with Cf gives a 19 ns time
+constant against the 15 ns shortest gap, hence 67.6 %.
 
 The same rows on the schematics, from `signoff sim signoff/orcip_CELL.toml BENCH
 --schematic` (and `signoff sim signoff/orcip.toml power --schematic` for the whole core) on
-commit d5c2ea9, against the extracted figures of the CI run:
+commit d5c2ea9, before the packet's and clamp's changes of this round, against the extracted
+figures of that commit's CI run:
 
 | figure | schematic tt / slow / fast | extracted tt / slow / fast |
 |---|---|---|
@@ -112,11 +169,13 @@ commit d5c2ea9, against the extracted figures of the CI run:
 | packet charge at code 8 | 2.000 / 2.192 / 1.807 pC | 2.037 / 2.230 / 1.844 pC |
 | whole-core power at 7.5 uA, tt | 91.6 uW | 95.0 uW |
 
+The clamp's rows on its schematic (`signoff sim signoff/orcip_clamp.toml clamp --schematic`
+run while the clamp was drawn, before commit d74db5e) read 99.96 / 67.67 / 99.97 % and 0.35 / 0.56 / 0.24 ns.
+
 The one-shot's ramp capacitor is sized for its drawn wiring, so its schematic alone runs 8 %
-short. The comparator's configuration also holds the planted layout fault: one finger of its input
-pair with its gate drawn on INN (`tests/faults/comparator_gate_on_inn.patch`), which lvs
-catches. The packet's charge at slow (2.230 pC, with wcs capacitors) is 0.5 % under the
-row's top; Magic's extraction adds about 0.4 fF a unit between the plates.
+short. The comparator's configuration also holds the planted layout fault. The packet's charge
+at slow (2.230 pC, with wcs capacitors) is 0.5 % under the row's top; Magic's extraction adds
+about 0.4 fF a unit between the plates.
 
 | | |
 |---|---|
@@ -124,6 +183,8 @@ row's top; Magic's extraction adds about 0.4 fF a unit between the plates.
 | integrator (`layout/orcip_integrator.py`) | packet (`layout/orcip_packet.py`) |
 | ![comparator](doc/layout/orcip_comparator.png) | ![one-shot](doc/layout/orcip_oneshot.png) |
 | comparator (`layout/orcip_comparator.py`) | one-shot (`layout/orcip_oneshot.py`) |
+| ![clamp](doc/layout/orcip_clamp.png) | |
+| clamp (`layout/orcip_clamp.py`) | |
 
 Matching is drawn as the circuit needs it. The OTA's input pair is one row, P N N P with
 mirrored halves and a dummy at each end, and its PMOS mirror is dummy, diode, output, output,
@@ -132,19 +193,18 @@ stand in a 9 x 7 array with six inner dummies and a ring of 36 dummies: group 1 
 centre, group 2 on either side of it, group 4 on the diagonals, group 8 symmetric about the
 centre row and column, and each unit wired alike to its group. The comparator's pair is
 A B B A between dummies, and the one-shot's two ramp capacitors stand side by side in the
-same orientation over their current sources.
+same orientation over their current sources. The clamp's switch has a column of its own
+beside the logic, with SUM and OUT on two short buses to the edge.
 
 ## Step, overload and crossings
 
 The step and overload benches run the whole core with the counter in Icarus on the drawn
-blocks' netlists, at each corner with a trim code of the gain search: 8 at tt, 3 at slow and
-13 at fast (the search of the first cut; it now picks 7 and 12 at tt and fast, one 2 % step
-away). The overload runs were made on 2026-12-24 on the tree of commit 22e9eca (the 16 uA
-ones and the 12 uA one at tt before its fingers were merged, which leaves the circuit
-unchanged), and the step runs with `make step` on commit 5a9f275. The counter takes the
-count that its synchroniser held two clocks before the window end, so a window of pulses ends
-0.5 us before its valid, and both benches change the input at that point, the start of a
-counted window.
+blocks' netlists, at each corner with the trim code that the gain search picks there: 7 at
+tt, 3 at slow and 12 at fast. Both were run with `make step` and `make overload` on commit
+7e05f53 (the drawn clamp and the gated counter) with the corners of `sweeps/orcip_sweeps.toml`
+set to those codes. The counter takes the count that its synchroniser sampled two clocks
+before the window end, so a window of pulses ends 0.5 us before its valid, and both benches
+change the input at that point, the start of a counted window.
 
 `make step` holds zero input with 5.4 nA drawn out of SUM, what the OTA's 3 sigma offset
 (row ota_offset) draws over the sensor's 1 MOhm, with OUT starting at the top of its band,
@@ -153,9 +213,9 @@ the step must read within 1 LSB of the input.
 
 | corner | OUT at the step | first pulse after the step | code of the first full window |
 |---|---|---|---|
-| tt (trim 8) | 0.769 V | 4.23 us | 3 |
+| tt (trim 7) | 0.769 V | 4.23 us | 4 |
 | slow (trim 3) | 0.774 V | 4.75 us | 3 |
-| fast (trim 13) | 0.753 V | 3.56 us | 4 |
+| fast (trim 12) | 0.753 V | 3.56 us | 4 |
 
 Without the keep-alive OUT would rest at the OTA's upper rail, and the first pulse after the
 step would need about 4 pC more: by the review's arithmetic (R16) the first window would read
@@ -167,18 +227,18 @@ overloaded window must read 63 and the next one 31 to 33.
 
 | corner | 12 uA: overloaded window, next window | 16 uA: overloaded window, next window | lowest OUT in overload (16 uA) |
 |---|---|---|---|
-| tt (trim 8) | 63, 31 | 63, 32 | 0.396 V |
-| slow (trim 3) | 63, 32 | 63, 32 | 0.394 V |
-| fast (trim 13) | 63, 31 | 63, 32 | 0.374 V |
+| tt (trim 7) | 63, 33 | 63, 32 | 0.407 V |
+| slow (trim 3) | 63, 32 | 63, 32 | 0.393 V |
+| fast (trim 12) | 63, 32 | 63, 32 | 0.394 V |
 
-Before the clamp, the first window after 14 uA read 37 at tt and 36 at fast, with OUT at the
-OTA's lower rail (-45 mV) and SUM up to 0.14 V above VCM at the return. With the clamp OUT
-stays at 0.37 V or above and SUM within 22 mV of VCM through the overload, and the switch's
-gate stays below 20 mV once the input is back in range and in the power bench at 7.5 uA.
+Before the clamp (commit 22e9eca and earlier), the first window after 14 uA read 37 at tt and
+36 at fast, with OUT at the OTA's lower rail (-45 mV) and SUM up to 0.14 V above VCM at the
+return. With the clamp OUT stays at 0.39 V or above and SUM within 19 mV of VCM through the
+overload, and the switch's gate stays below 35 mV once the input is back in range.
 
 `make crossings` runs each block's shortest bench at four crossings of process, supply,
 temperature and passives; every row holds there, and `doc/crossings.rst` has the figures.
-The lowest OUT seen anywhere is 0.41 V (packet bench at code 15, fast and at the crossings),
+The lowest OUT seen in normal operation is 0.42 V (packet bench at code 15, fast and ff_hot_low_bcs),
 below the plan's 0.45 V. The integrator was run there: with OUT held at 0.41 V its own bench
 gives 70.8, 68.7 and 71.0 dB of gain, 32.7, 35.4 and 28.3 MHz of GBW and 68.1, 72.8 and
 62.6 degrees of phase margin at tt, slow and fast (`signoff sim signoff/orcip_integrator.toml
@@ -204,6 +264,8 @@ runs are fixed-seed runs of 30 samples with the kit's mismatch models.
 | comparator_delay | yes, through the pair's offset on a 1 V/us ramp; the delay from the trip point itself hardly moves | delay_mismatch and offset (3 sigma) in the comparator's own configuration, 30 samples, extracted |
 | packet charge at code 8 | yes, the 50 units and the switches | charge_mismatch in the packet's own configuration, 30 samples, extracted |
 | keepalive | yes, the two small PMOS against the reference units | none: its limits are far from its value |
+| dnl, missing_codes, model_agreement, enob | the model takes its parameters from the nominal blocks; DNL and missing codes come from the count, which mismatch does not reach beyond gain and offset | none |
+| clamp rows | the switch's resistance and the gates' delays, far from their limits | none |
 
 The figures of those runs are in the tables above.
 
@@ -217,23 +279,26 @@ make convert   # the whole converter at typical, 4.0 uA, mid trim: prints the co
 make check     # what CI runs: the tests, the layout rules, then signoff run on every configuration
 ```
 
-`make convert` takes about 9 minutes of one core. The CI run above took 17.5 minutes on 8
-cores and 111 CPU-minutes in all (with three other simulations running beside it), as
-`.ci/run` printed it. `bash .ci/run` installs the Python test runner and the klayout package, builds the
-counter and the four layouts, calls `make check`, and prints the wall and CPU time of each
-stage.
+`make convert` takes about 9 minutes of one core. `signoff run` of the six configurations at
+commit 93008f3 took 124 CPU-minutes (111 for `signoff/orcip.toml` with its three faults, 13
+for the five blocks' own), 21 minutes on 8 cores with the six running side by side. `bash
+.ci/run` installs the Python packages it uses, builds the counter and the five layouts, calls
+`make check`, and prints the wall and CPU time of each stage.
 
 The project needs ngspice 45 with its Icarus Verilog bridge (ivlng), Icarus Verilog 13,
-KLayout 0.30, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and the
+KLayout 0.30, Magic and Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME`
+(default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, and the
 `signoff` command. `signoff` is the project's sign-off: it runs the benches at the corners of
 `signoff/orcip.limits.toml`, holds every figure to the specification, and runs drc, lvs and
 extraction on the drawn blocks. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. Until then the verdict is `SIGNOFF OPEN`, and every row not met or not built yet
-stands in `signoff/pending` with its reason; CI prints that list.
+signed off. A row not met or not built stands in `signoff/pending` with its reason, which
+turns the verdict into `SIGNOFF OPEN`; CI prints that list, which is empty now.
 
 Sweeps that CI does not run are make targets on `sweeps/orcip_sweeps.toml`, which includes
-`signoff/orcip.toml` and adds their corners: `make crossings`, `make step`, `make overload`
-and `make sweep-itest`.
+`signoff/orcip.toml` and adds their corners and benches: `make crossings`, `make step`,
+`make overload`, `make sweep-itest` and `make noise` (the front end's input-referred noise
+from .noise, an estimate). `make plots` draws the datasheet's curves from the last whole
+sign-off run (`doc/plots`; it installs matplotlib).
 
 ## Blocks
 
@@ -246,7 +311,8 @@ and `make sweep-itest`.
 | packet | `spice/orcip_packet.spice` | 42 + 15 trim units of 40 fF; top plates to SUM, bottom plates from VREF to VSS with a slowed edge finished by a late strong phase |
 | clamp | `spice/orcip_clamp.spice` | latches the comparator at FIRE's fall; while set and FIRE is low, joins OUT to SUM and holds the one-shot's input high |
 | core | `spice/orcip_core.spice` | the six blocks joined, with estimated loads on the routes between them |
-| counter | `rtl/orcip_counter.sv` | 12-bit Gray count of FIRE, two-flop synchronisers, 64 / 1024-cycle window, code and valid; test_en follows the mode one clock after the window's valid |
+| counter | `rtl/orcip_counter.sv` | 12-bit Gray count of FIRE, two-flop synchronisers, 64 / 1024-cycle window, code and valid; test_en follows the mode one clock after the window's valid; each register clocked only where it can change |
+| model | `model/orcip_model.sv` | the core in real numbers on OUT, one section a block, parameters from a file that the model bench writes |
 
 The core's ports, in order: VDD VSS IBIAS VCM VRST VREF VTH IIN TESTEN TRIM0 TRIM1 TRIM2 TRIM3
 FIRE OUT. The bias block's: VDD VSS IBIAS TESTEN IB_OTA IB_CMP IB_OS IB_PKT ITEST IKEEP; the
@@ -287,21 +353,27 @@ it.
 | power | `benches/power.sp` | whole core at 7.5 uA, VDD and VREF power averaged over 5 us; the clamp's switch gate |
 | stability | `benches/stability.sp` | loop gain by double injection between OUT and FB, packet fired and at rest |
 | startup | `benches/startup.sp`, `scripts/startup_settle.py` | supply, references and bias ramp in 10 us; pulse period settling |
-| packet | `benches/packet.sp` | integrator and packet at the rate of 7.5 uA, at code 15 and at the code that trims the packet to 2 pC: charge at Tp and 0.8 Tp, SUM and OUT excursions, injected charge |
+| packet | `benches/packet.sp` | integrator and packet at the rate of 7.5 uA, at code 15 and at the code that trims the packet to 2 pC: charge at Tp and 0.8 Tp, SUM and OUT excursions, the switches' charge into SUM with VRST at SUM's rest level, the offset's charge, VDD power |
+| model | `scripts/model_bench.py`, `benches/model_membrane.sp`, `benches/include/model_packets.spice`, `benches/model_tb.sv`, `scripts/model_figures.py` | the model's parameters from block benches, the whole core and the model at 7.5 uA, the model with the counter on a ramp (DNL, missing codes) and a sine (ENOB) |
+| logic | `scripts/logic_bench.py`, `benches/logic_tb.sv`, `benches/reset_tb.sv` | self-checking bench of the counter around the model; reset test |
+| flow | `scripts/flow_bench.py`, `flow/` | the counter through the stock OpenROAD flow; slack at slow and fast, route violations, power at typical |
+| clamp | `benches/clamp.sp` | the clamp alone: OUT's recovery towards SUM in a 15 ns gap, TRIG's delay |
+| noise | `benches/noise.sp` | the front end's input-referred current noise from .noise (`make noise`) |
 | oneshot | `benches/oneshot.sp` | Tp, Trearm, free-running rate, power-up state |
 | comparator | `benches/comparator.sp` | delay on a 1 V/us ramp, loaded by the one-shot |
 | offset | `benches/offset.sp` | the OTA's input offset; 30 mismatch samples |
 | itest_sweep | `benches/itest_sweep.sp` | test current against SUM from 0.40 to 0.70 V, its leakage when off, the keep-alive (`make sweep-itest`) |
 | integrator_gbw | `benches/integrator_gbw.sp` | the integrator alone: GBW, phase margin and DC gain with its real loads |
 | comparator_delay | `benches/comparator_delay.sp` | the comparator alone: trip point and delay from it; 30 mismatch samples |
-| oneshot_timing | `benches/oneshot_timing.sp` | the one-shot alone: Tp, Trearm, spacing; 30 mismatch samples |
+| oneshot_timing | `benches/oneshot_timing.sp` | the one-shot alone: Tp, Trearm, spacing, delay; 30 mismatch samples |
 | packet_charge | `benches/packet_charge.sp` | the packet alone, SUM held: charge at code 8; 30 mismatch samples |
 | step | `benches/step.sp` | zero input with a 3 sigma offset current out of SUM, then 0.5 uA from a window start (`make step`) |
 | overload | `benches/overload.sp` | 4.0 uA, then 12 or 16 uA for a window, then 4.0 uA from a window start (`make overload`) |
 
 ## Documents
 
-- `doc/design_review.rst`: the reviews of the plan, of the first cut and of the two changes
+- `doc/datasheet.rst`: pins, operation, test mode, results per corner, curves and noise.
+- `doc/design_review.rst`: the reviews of the plan, of the first cut and of the three changes
   since, their findings and the runs that cover them.
 - `doc/crossings.rst`: each block's shortest bench at the crossings of the ranges.
 - `doc/failures.rst`: design failures met so far, their causes and fixes.
