@@ -141,8 +141,8 @@ Normal operation
 With TEST low, a window is 64 CLK cycles (16 us). At each window end the counter gives the
 number of FIRE pulses since the last window end as CODE, saturated at 63, with VALID high
 for one cycle. The code is N = I x 16 us / Q rounded up or down, where the residue of each
-window is carried into the next. So the codes of K windows in a row add up to K x N within 1,
-and a steady input of 4.0 uA gives 32 in every window.
+window is carried into the next. So the codes of K windows in a row add up to K x N within 1:
+a steady input whose N is 32.2 gives 32 in four windows of five and 33 in the fifth.
 
 The trim is chosen once a die at 27 C: with 7.5 uA into IIN, the code whose mean count is
 nearest 60 (the converter's gain search, ``scripts/gain_trim.py``, starts at code 8, computes

@@ -282,8 +282,10 @@ make check     # what CI runs: the tests, the layout rules, then signoff run on 
 `make convert` takes about 9 minutes of one core. `signoff run` of the six configurations at
 commit 93008f3 took 124 CPU-minutes (111 for `signoff/orcip.toml` with its three faults, 13
 for the five blocks' own), 21 minutes on 8 cores with the six running side by side. `bash
-.ci/run` installs the Python packages it uses, builds the counter and the five layouts, calls
-`make check`, and prints the wall and CPU time of each stage.
+.ci/run` on a fresh clone of commit cf2f043 with an empty HOME took 22 minutes on 8 cores and
+125 CPU-minutes in all, as it printed, and gave the same figures as that run. `bash .ci/run`
+installs the Python packages it uses, builds the counter and the five layouts, calls `make
+check`, and prints the wall and CPU time of each stage.
 
 The project needs ngspice 45 with its Icarus Verilog bridge (ivlng), Icarus Verilog 13,
 KLayout 0.30, Magic and Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME`
