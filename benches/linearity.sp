@@ -1,12 +1,12 @@
-Orcip linearity: the whole core at nine currents from 0.5 to 7.5 uA, mid trim
+Orcip linearity: the whole core at nine currents from 0.5 to 7.5 uA, mid trim, and 7.5 uA in 8-bit mode
 .include $ROOT/benches/include/conditions.spice
 .include $ROOT/spice/orcip_core.spice
-xcore vdd vss ibias vcm vrst vref vth iin vss trim0 trim1 trim2 trim3 fire out orcip_core
+xcore vdd vss ibias vcm vrst vref vth iin vss mode8_static trim0 trim1 trim2 trim3 trim4 trim5 fire out orcip_core
 
 * start inside OUT's band, so the first pulse comes within one period
 .ic v(out)=0.7 v(iin)=0.55
 
-.save v(fire)
+.save v(fire) v(vdd)
 .control
 * rate from pulses 2 to 4: the fourth pulse comes 7.6 pC after the start, so 9 pC of input
 * and 0.5 us; the loop is periodic from the first packet on
@@ -17,5 +17,11 @@ foreach current 500 1375 2250 3125 4000 4875 5750 6625 7500
   tran 2n $&stop 0 1n
   wrdata fire_{$current}.txt v(fire)
 end
+
+* 8-bit mode: the keep-alive gated off in OUT's band, the one difference from the 6-bit runs
+let mode8_level = v(vdd)[0]
+alter vmode8_static dc = $&mode8_level
+tran 2n $&stop 0 1n
+wrdata fire8_7500.txt v(fire)
 .endc
 .end

@@ -8,7 +8,7 @@ Orcip front-end noise: input-referred current noise of the integrator with its r
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vtrim3 trim3 0 {vdd}
+vtrim5 trim5 0 {vdd}
 
 vcmref vcmref 0 {0.55 + 0}
 vrstref vrstref 0 {0.55 + 0}
@@ -27,7 +27,7 @@ xbias vdd vss ibias vss ib ibc ibo ibp sum sum orcip_bias
 ibias ibias vss 1u
 rbias ibias vss 1g
 xint vdd vss ib vcm sum out out orcip_integrator
-xpkt vdd vss ibp vss vref vrst sum vss vss vss trim3 orcip_packet
+xpkt vdd vss ibp vss vref vrst sum vss vss vss vss vss trim5 orcip_packet
 xcomp vdd vss ibc vth out cmp orcip_comparator
 xlos ibo ibo vss vss sg13_lv_nmos w=2u l=4u ng=1
 

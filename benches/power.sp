@@ -2,7 +2,7 @@ Orcip power: the whole core at 7.5 uA, averaged over 5 us
 .include $ROOT/benches/include/conditions.spice
 .include $ROOT/spice/orcip_core.spice
 .param iin=7.5u
-xcore vdd vss ibias vcm vrst vref vth iin vss trim0 trim1 trim2 trim3 fire out orcip_core
+xcore vdd vss ibias vcm vrst vref vth iin vss mode8_static trim0 trim1 trim2 trim3 trim4 trim5 fire out orcip_core
 .ic v(out)=0.7 v(iin)=0.55
 
 .save v(vdd) i(vdd) v(vref_src) i(vref) v(fire) v(xcore.xclamp.en)

@@ -9,7 +9,7 @@ Integrator loop gain by double injection between OUT and FB, packet fired and at
 vdd vdd 0 {vdd}
 vss vss 0 0
 vfired fired 0 {vdd}
-vtrim3 trim3 0 {vdd}
+vtrim5 trim5 0 {vdd}
 
 * references through their source resistances, 1 pF on each pin
 vcmref vcmref 0 {0.55 + 0}
@@ -22,7 +22,7 @@ xbias vdd vss ibias vss ib ibc ibo ibp sum sum orcip_bias
 ibias ibias vss 1u
 rbias ibias vss 1g
 xdut vdd vss ib vcm sum out fb orcip_integrator
-xpkt vdd vss ibp fired vref vrst sum vss vss vss trim3 orcip_packet
+xpkt vdd vss ibp fired vref vrst sum vss vss vss vss vss trim5 orcip_packet
 xcomp vdd vss ibc vth out cmp orcip_comparator
 xlos ibo ibo vss vss sg13_lv_nmos w=2u l=4u ng=1
 rcm vcmref vcm 100
@@ -58,7 +58,7 @@ xbias2 vdd vss ibias2 vss ib2 ibc2 ibo2 ibp2 sum2 sum2 orcip_bias
 ibias2 ibias2 vss 1u
 rbias2 ibias2 vss 1g
 xrest vdd vss ib2 vcm2 sum2 out2 fb2 orcip_integrator
-xpkt2 vdd vss ibp2 vss vref2 vrst2 sum2 vss vss vss trim3 orcip_packet
+xpkt2 vdd vss ibp2 vss vref2 vrst2 sum2 vss vss vss vss vss trim5 orcip_packet
 xcomp2 vdd vss ibc2 vth2 out2 cmp2 orcip_comparator
 xlos2 ibo2 ibo2 vss vss sg13_lv_nmos w=2u l=4u ng=1
 rcm2 vcmref vcm2 100

@@ -22,9 +22,10 @@ rbias ibias vss 1g
 isens vcm iin pwl(0 0 {ramp} 4u)
 rsens iin vcm 1meg
 csens iin vcm 2p
-vtrim3 trim3 0 pwl(0 0 {ramp} {vdd})
+* mid trim code 32: TRIM5 alone, following VDD
+vtrim5 trim5 0 pwl(0 0 {ramp} {vdd})
 
-xcore vdd vss ibias vcm vrst vref vth iin vss vss vss vss trim3 fire out orcip_core
+xcore vdd vss ibias vcm vrst vref vth iin vss vss vss vss vss vss vss trim5 fire out orcip_core
 
 .save v(fire) v(vdd) i(vref)
 .control

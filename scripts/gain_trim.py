@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Trim search at 27 C on the whole core, then the count N at 7.5 uA at the row's temperature.
+"""Trim search at 27 C on the whole core in 8-bit mode, then the counts at 7.5 uA at the row's
+temperature in both modes.
 
-Runs under signoff as a command bench: the models come from $SIGNOFF_HEADER and the cells from
-$SIGNOFF_NETLIST. Only figures go to standard output; each simulation's deck and log stay in
-$SIGNOFF_DIR.
+The trim is chosen once per die at 27 C, in 8-bit mode, whose gain row (1.5 LSB of 31.25 nA,
+0.625 %) is the tighter one; the 6-bit mode keeps that trim, with the keep-alive's current on
+top. Runs under signoff as a command bench: the models come from $SIGNOFF_HEADER and the cells
+from $SIGNOFF_NETLIST. Only figures go to standard output; each simulation's deck and log stay
+in $SIGNOFF_DIR.
 """
 
 import os
@@ -17,22 +20,24 @@ import orcip_measure as measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TRIM_TEMP = 27.0
 INPUT_A = 7.5e-6
-MID_CODE, BASE_UNITS, MID_UNITS = 8, 42, 50
+MID_CODE = 32
+BASE_SHARE, STEP_SHARE = 0.84, 0.005   # the packet at code c is (0.84 + 0.005 c) of its mid value
 FIRST_PULSE, LAST_PULSE = 3, 8
-CODES = range(16)
+CODES = range(64)
+FULL_COUNT8 = 4 * measure.FULL_COUNT   # 240 at 7.5 uA in 8-bit mode
 
 
-def deck(header, netlist, code, temp, stop):
+def deck(header, netlist, code, temp, stop, current_a, mode8):
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
     if f".temp {temp:g}" not in header:
         raise measure.MeasureError("the header sets no temperature")
-    return f"""* Orcip gain point, trim {code} at {temp:g} C
+    return f"""* Orcip core at {current_a * 1e6:g} uA, trim {code}, {'8' if mode8 else '6'}-bit mode, {temp:g} C
 {header}
 .include "{netlist}"
 .include "{ROOT}/benches/include/conditions.spice"
 .include "{ROOT}/spice/orcip_core.spice"
-.param iin={INPUT_A:g} trim={code}
-xcore vdd vss ibias vcm vrst vref vth iin vss trim0 trim1 trim2 trim3 fire out orcip_core
+.param iin={current_a:g} trim={code} mode8={1 if mode8 else 0}
+xcore vdd vss ibias vcm vrst vref vth iin vss mode8_static trim0 trim1 trim2 trim3 trim4 trim5 fire out orcip_core
 .ic v(out)=0.7 v(iin)=0.55
 .save v(fire)
 .control
@@ -43,59 +48,71 @@ wrdata fire.txt v(fire)
 """
 
 
-def count_at(code, temp, folder, header, netlist, vdd):
-    """N at 7.5 uA for one trim code and temperature, from pulses 3 to 8."""
-    run = os.path.join(folder, f"trim{code}_{temp:g}C")
+def count_at(code, temp, folder, header, netlist, vdd, mode8=True, current_a=INPUT_A,
+             first=FIRST_PULSE, last=LAST_PULSE):
+    """N in 6-bit LSB (pulse rate x 16 us) of the core at one current, trim code, mode and
+    temperature, from pulses first to last after OUT starts at 0.7 V."""
+    run = os.path.join(folder, f"core_{current_a * 1e9:.0f}na_trim{code}_{'8' if mode8 else '6'}bit_{temp:g}C")
     os.makedirs(run, exist_ok=True)
-    stop = (LAST_PULSE + 2) * 2e-12 / INPUT_A + 1e-6
-    with open(os.path.join(run, "gain.sp"), "w") as file:
-        file.write(deck(header, netlist, code, temp, stop))
-    with open(os.path.join(run, "gain.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "gain.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    text = open(os.path.join(run, "gain.log")).read()
+    # the first pulse comes after 0.2 V x 8 pF; each period is about 2 pC / I
+    stop = (1.6e-12 + (last + 1) * 2.4e-12) / current_a + 0.5e-6
+    with open(os.path.join(run, "core.sp"), "w") as file:
+        file.write(deck(header, netlist, code, temp, stop, current_a, mode8))
+    with open(os.path.join(run, "core.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    text = open(os.path.join(run, "core.log")).read()
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|aborted", text):
-        raise measure.MeasureError(f"ngspice failed for trim {code} at {temp:g} C; see {run}/gain.log")
+        raise measure.MeasureError(f"ngspice failed for trim {code} at {temp:g} C; see {run}/core.log")
     edges = measure.edges_in_file(os.path.join(run, "fire.txt"), vdd / 2)
-    return measure.count_of_rate(measure.pulse_rate(edges, FIRST_PULSE, LAST_PULSE))
+    return measure.count_of_rate(measure.pulse_rate(edges, first, last))
 
 
-def computed_code(count_mid):
-    """The code that N at mid code asks for. N scales as 1 / (42 + code) units of charge."""
-    ideal = MID_UNITS * count_mid / measure.FULL_COUNT - BASE_UNITS
+def computed_code(count8_mid):
+    """The code that N8 at mid code asks for: N scales as 1 / (0.84 + 0.005 code)."""
+    ideal = ((BASE_SHARE + STEP_SHARE * MID_CODE) * count8_mid / FULL_COUNT8 - BASE_SHARE) / STEP_SHARE
     return min(max(round(ideal), CODES[0]), CODES[-1])
 
 
-def choose(counts):
-    """The code whose N lies nearest 60; on a tie, the lower code."""
-    if not counts:
+def choose(counts8):
+    """The code whose N8 lies nearest 240; on a tie, the lower code."""
+    if not counts8:
         raise measure.MeasureError("no trim code was measured")
-    return min(counts, key=lambda code: (abs(counts[code] - measure.FULL_COUNT), code))
+    return min(counts8, key=lambda code: (abs(counts8[code] - FULL_COUNT8), code))
 
 
-def search(count_of):
-    """Mid code, the computed code, then its neighbour on the side of 60. Returns {code: N}."""
-    counts = {MID_CODE: count_of(MID_CODE)}
+def search(count8_of):
+    """Mid code, the computed code, then its neighbour on the side of 240. Returns {code: N8}."""
+    counts = {MID_CODE: count8_of(MID_CODE)}
     code = computed_code(counts[MID_CODE])
     if code not in counts:
-        counts[code] = count_of(code)
+        counts[code] = count8_of(code)
     # Too many pulses want more charge a packet, so a higher code.
-    neighbour = code + (1 if counts[code] > measure.FULL_COUNT else -1)
+    neighbour = code + (1 if counts[code] > FULL_COUNT8 else -1)
     if neighbour in CODES and neighbour not in counts:
-        counts[neighbour] = count_of(neighbour)
+        counts[neighbour] = count8_of(neighbour)
     return counts
 
 
 def main():
     folder, vdd, temp = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     header, netlist = open(os.environ["SIGNOFF_HEADER"]).read(), os.environ["SIGNOFF_NETLIST"]
-    counts = search(lambda code: count_at(code, TRIM_TEMP, folder, header, netlist, vdd))
-    code = choose(counts)
-    count = counts[code] if abs(temp - TRIM_TEMP) < 0.01 else count_at(code, temp, folder, header, netlist, vdd)
-    print(f"untrimmed_n = {counts[MID_CODE]:.4f}")
+
+    def count8_of(code, at=TRIM_TEMP):
+        return 4 * count_at(code, at, folder, header, netlist, vdd, mode8=True)
+
+    counts8 = search(count8_of)
+    code = choose(counts8)
+    at_trim = abs(temp - TRIM_TEMP) < 0.01
+    count8 = counts8[code] if at_trim else count8_of(code, temp)
+    count6 = count_at(code, temp, folder, header, netlist, vdd, mode8=False)
+    print(f"untrimmed_n8 = {counts8[MID_CODE]:.4f}")
     print(f"trim_code = {code}")
-    print(f"trim_residual_pct = {100 * (counts[code] / measure.FULL_COUNT - 1):.4f}")
-    print(f"n_at_temp = {count:.4f}")
-    print(f"gain_error_lsb = {abs(count - measure.FULL_COUNT):.4f}")
+    print(f"trim_residual_pct = {100 * (counts8[code] / FULL_COUNT8 - 1):.4f}")
+    print(f"n_at_temp = {count6:.4f}")
+    print(f"gain_error_lsb = {abs(count6 - measure.FULL_COUNT):.4f}")
+    print(f"n8_at_temp = {count8:.4f}")
+    print(f"gain_error8_lsb8 = {abs(count8 - FULL_COUNT8):.4f}")
+    print(f"gain_error8_lsb = {abs(count8 - FULL_COUNT8) / 4:.4f}")
     return 0
 
 

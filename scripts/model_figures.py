@@ -2,7 +2,8 @@
 
 DNL: the histogram of the codes of a slow ramp over the full range; each code's width is its
 count over the mean count of codes 1 to 62 (code 0 and code 63 hold the ends of the ramp), and
-DNL is that width less 1. Missing codes are codes 0 to 63 that the ramp never gives.
+DNL is that width less 1. Missing codes are codes 0 to 63 that the ramp never gives. The 8-bit
+mode's ramp is read the same way with 256 codes (1 to 254 inner).
 
 Fine code: the pulse count n(t) is a staircase; between two pulses it is interpolated as a
 straight line, and the fine code of a window is n(end) - n(start). It needs the times of the
@@ -42,18 +43,19 @@ def read_numbers(path, kind):
     return values
 
 
-def histogram(codes):
-    counts = [0] * CODES
+def histogram(codes, size=CODES):
+    counts = [0] * size
     for code in codes:
-        if not 0 <= code < CODES:
-            raise MeasureError(f"code {code} lies outside 0 to {CODES - 1}")
+        if not 0 <= code < size:
+            raise MeasureError(f"code {code} lies outside 0 to {size - 1}")
         counts[code] += 1
     return counts
 
 
-def dnl(codes, first=1, last=CODES - 2):
-    """Worst |DNL| in LSB of codes first to last, and the list of DNL of each of them."""
-    counts = histogram(codes)
+def dnl(codes, size=CODES):
+    """Worst |DNL| in LSB of codes 1 to size - 2, and the list of DNL of each of them."""
+    first, last = 1, size - 2
+    counts = histogram(codes, size)
     inner = counts[first:last + 1]
     mean = sum(inner) / len(inner)
     if mean == 0:
@@ -62,9 +64,9 @@ def dnl(codes, first=1, last=CODES - 2):
     return max(abs(width) for width in widths), widths
 
 
-def missing_codes(codes):
-    """Codes 0 to 63 that never occur."""
-    return [code for code, count in enumerate(histogram(codes)) if count == 0]
+def missing_codes(codes, size=CODES):
+    """Codes 0 to size - 1 that never occur."""
+    return [code for code, count in enumerate(histogram(codes, size)) if count == 0]
 
 
 def quantise(times, stamp):

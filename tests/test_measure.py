@@ -128,19 +128,23 @@ def test_garbled_and_missing_tables_fail(tmp_path):
 
 
 def test_trim_code_follows_the_count():
-    # N at mid code 10 % high wants 10 % more charge: 55 units, code 13.
-    assert gain_trim.computed_code(66.0) == 13
-    assert gain_trim.computed_code(54.0) == 3
-    assert gain_trim.computed_code(90.0) == 15
-    assert gain_trim.computed_code(30.0) == 0
+    # N8 at mid code 10 % high wants 10 % more charge: 0.84 + 0.005 x 52 = 1.10, code 52
+    assert gain_trim.computed_code(264.0) == 52
+    assert gain_trim.computed_code(216.0) == 12
+    assert gain_trim.computed_code(360.0) == 63
+    assert gain_trim.computed_code(120.0) == 0
 
 
 def law(count_mid, offset=0.0):
-    """N of each code for a die whose N at mid code is count_mid: N = N8 x 50 / (42 + code)."""
-    return lambda code: count_mid * 50 / (42 + code) + offset
+    """N8 of each code for a die whose N8 at mid code is count_mid: N8 = N8(32) / (0.84 + 0.005 code)."""
+    return lambda code: count_mid / (0.84 + 0.005 * code) + offset
 
 
-@pytest.mark.parametrize("count_mid, best", [(66.0, 13), (54.0, 3), (61.3, 9), (58.9, 7)])
+def nearest(count_of):
+    return min(range(64), key=lambda code: abs(count_of(code) - 240))
+
+
+@pytest.mark.parametrize("count_mid, best", [(264.0, 52), (216.0, 12), (245.2, 36), (235.6, 28)])
 def test_trim_search_finds_the_nearest_code(count_mid, best):
     asked = []
 
@@ -149,37 +153,75 @@ def test_trim_search_finds_the_nearest_code(count_mid, best):
         return law(count_mid)(code)
 
     counts = gain_trim.search(count_of)
-    assert gain_trim.choose(counts) == best
-    assert asked[0] == 8 and len(asked) == len(set(asked)) <= 3
+    assert gain_trim.choose(counts) == best == nearest(law(count_mid))
+    assert asked[0] == 32 and len(asked) == len(set(asked)) <= 3
 
 
-def test_trim_search_steps_towards_sixty_either_side():
-    # The law is off by a count, so the choice rests on the measured N of the neighbour.
-    high = gain_trim.search(law(66.0, offset=+1.2))
-    assert gain_trim.choose(high) == 14
-    low = gain_trim.search(law(66.0, offset=-1.2))
-    assert gain_trim.choose(low) == 12
+@pytest.mark.parametrize("offset", [+0.7, -0.7, +2.4, -2.4])
+def test_trim_search_steps_towards_240_either_side(offset):
+    # The law is off by a fraction of a step or two, so the choice rests on the measured N8 of
+    # the computed code and its neighbour.
+    count_of = law(264.0, offset)
+    counts = gain_trim.search(count_of)
+    assert gain_trim.choose(counts) == nearest(count_of)
+    assert len(counts) <= 3
 
 
 def test_trim_choice_either_order():
-    assert gain_trim.choose({7: 60.4, 8: 59.8}) == 8
-    assert gain_trim.choose({7: 59.8, 8: 60.4}) == 7
+    assert gain_trim.choose({31: 240.6, 32: 239.5}) == 32
+    assert gain_trim.choose({31: 239.5, 32: 240.6}) == 31
     with pytest.raises(measure.MeasureError):
         gain_trim.choose({})
 
 
-def test_rate_fit_on_written_waves(tmp_path):
+def write_linearity_waves(folder, offset_a=0.0, mode8_a=None):
+    """FIRE of an ideal core at the nine currents with offset_a into SUM, and at 7.5 uA in
+    8-bit mode with mode8_a (offset_a when left out)."""
     for current_na in (500, 1375, 2250, 3125, 4000, 4875, 5750, 6625, 7500):
-        period = 2e-12 / (current_na * 1e-9)
-        times, values = square_wave(period=period, high=140e-9, count=5, step=1e-9, rise=1e-9)
-        write_wave(tmp_path / f"fire_{current_na}.txt", times, values)
+        period = 2e-12 / (current_na * 1e-9 + offset_a)
+        # two samples on each 2 ns edge: the crossing is read without error
+        times, values = square_wave(period=period, high=140e-9, count=5, step=1e-9, rise=2e-9)
+        write_wave(folder / f"fire_{current_na}.txt", times, values)
+    period = 2e-12 / (7.5e-6 + (offset_a if mode8_a is None else mode8_a))
+    times, values = square_wave(period=period, high=140e-9, count=5, step=1e-9, rise=2e-9)
+    write_wave(folder / "fire8_7500.txt", times, values)
+
+
+def rate_fit(folder):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "rate_fit.py")], capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2"))
+    return done, dict(line.split(" = ") for line in done.stdout.splitlines())
+
+
+def test_rate_fit_on_written_waves(tmp_path):
+    write_linearity_waves(tmp_path)
+    done, figures = rate_fit(tmp_path)
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["n_4000na"]) == pytest.approx(32.0, rel=2e-3)
     assert float(figures["inl_lsb"]) < 0.05
     assert float(figures["offset_lsb"]) < 0.05
+    assert float(figures["offset8_lsb8"]) < 0.05
+
+
+@pytest.mark.parametrize("offset_na, mode8_na", [(25.0, 5.0), (5.0, 25.0), (-25.0, 5.0)])
+def test_rate_fit_shifts_the_offset_to_eight_bit_mode(tmp_path, offset_na, mode8_na):
+    # 25 nA of keep-alive is 0.2 LSB of 125 nA; in 8-bit mode 5 nA is 0.16 LSB8 of 31.25 nA
+    write_linearity_waves(tmp_path, offset_na * 1e-9, mode8_na * 1e-9)
+    done, figures = rate_fit(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(figures["offset_lsb"]) == pytest.approx(abs(offset_na) / 125, abs=0.003)
+    assert float(figures["offset8_lsb8"]) == pytest.approx(mode8_na / 31.25, abs=0.012)
+    assert float(figures["offset8_lsb"]) == pytest.approx(mode8_na / 125, abs=0.003)
+    assert float(figures["mode8_shift_lsb"]) == pytest.approx((mode8_na - offset_na) / 125, abs=0.003)
+    assert float(figures["inl8_lsb8"]) == pytest.approx(4 * float(figures["inl_lsb"]), abs=4e-4)
+
+
+def test_rate_fit_fails_without_the_eight_bit_point(tmp_path):
+    write_linearity_waves(tmp_path)
+    os.remove(tmp_path / "fire8_7500.txt")
+    done, figures = rate_fit(tmp_path)
+    assert done.returncode != 0
+    assert "offset8_lsb8" not in figures
 
 
 def test_rate_fit_fails_on_a_missing_point(tmp_path):

@@ -48,6 +48,19 @@ def test_missing_code_is_found_and_counts_as_minus_one():
     assert figures.dnl(codes)[0] == pytest.approx(1.0, abs=0.02)
 
 
+def test_eight_bit_ramp_reads_its_256_codes():
+    counts = [16] * 256
+    counts[200], counts[201] = 28, 0
+    codes = ramp_codes(counts)
+    assert figures.missing_codes(codes, 256) == [201]
+    worst, widths = figures.dnl(codes, 256)
+    assert len(widths) == 254 and widths[200] == pytest.approx(-1.0, abs=0.01)
+    assert worst == pytest.approx(1.0, abs=0.01)
+    # an 8-bit code read against the 6-bit range fails rather than fold
+    with pytest.raises(MeasureError):
+        figures.missing_codes(codes)
+
+
 def test_code_outside_the_range_fails():
     with pytest.raises(MeasureError):
         figures.histogram([3, 64])

@@ -1,5 +1,5 @@
 * Orcip bench conditions: supply, references, bias source, sensor and trim
-.param iin=4u trim=8
+.param iin=4u trim=32 mode8=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -29,8 +29,13 @@ isens vcm iin {iin}
 rsens iin vcm 1meg
 csens iin vcm 2p
 
-* trim code as static levels
+* trim code as static levels, 0 to 63, 0.5 % of the packet a step
 vtrim0 trim0 0 {vdd * (trim - 2 * floor(trim / 2))}
 vtrim1 trim1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
 vtrim2 trim2 0 {vdd * (floor(trim / 4) - 2 * floor(trim / 8))}
-vtrim3 trim3 0 {vdd * floor(trim / 8)}
+vtrim3 trim3 0 {vdd * (floor(trim / 8) - 2 * floor(trim / 16))}
+vtrim4 trim4 0 {vdd * (floor(trim / 16) - 2 * floor(trim / 32))}
+vtrim5 trim5 0 {vdd * floor(trim / 32)}
+
+* the core's MODE8 as a static level, for decks without the counter (1 for the 8-bit mode)
+vmode8_static mode8_static 0 {vdd * mode8}
