@@ -13,7 +13,7 @@ MERGED := $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUTS))
 SWEEPS := sweeps/orcip_sweeps.toml
 CROSSINGS := ss_cold_bcs,ff_hot_low_bcs,ff_hot_low_wcs,ff_hot_wcs
 
-.PHONY: all rtl layout merged rules convert test check signoff pending sweep-itest crossings step overload noise plots clean
+.PHONY: all rtl layout merged rules convert convert8 test check signoff pending sweep-itest crossings step overload noise plots clean
 
 all: rtl
 
@@ -70,9 +70,14 @@ sweep-itest:
 crossings: rtl merged
 	$(SIGNOFF) sim $(SWEEPS) comparator oneshot packet stability testcurrent --corner $(CROSSINGS) --out build/crossings
 
-# zero input with a 3 sigma OTA offset, then a step to 0.5 uA at a window start
+# zero input with a 3 sigma OTA offset, then a step to 0.5 uA at a window start, in each mode at
+# both MIM corners (slow: wcs passives, fast: bcs), trimmed
 step: rtl merged
-	$(SIGNOFF) sim $(SWEEPS) step --corner tt_trimmed,slow_trimmed,fast_trimmed --out build/step
+	$(SIGNOFF) sim $(SWEEPS) step step8 --corner slow_trimmed,fast_trimmed --out build/step
+
+# the whole converter in 8-bit mode at typical, 4.0 uA, mid trim: the second valid window
+convert8: rtl merged
+	$(SIGNOFF) sim $(SWEEPS) convert8 --corner tt --out build/convert8
 
 # 1.5 and 2 times full scale for a window, then back to 4.0 uA at a window start
 overload: rtl merged

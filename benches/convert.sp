@@ -2,7 +2,7 @@ Orcip convert: the whole core and the counter, two windows at 4.0 uA
 .include $ROOT/benches/include/conditions.spice
 .include $ROOT/benches/include/counter.spice
 .include $ROOT/spice/orcip_core.spice
-xcore vdd vss ibias vcm vrst vref vth iin testen trim0 trim1 trim2 trim3 fire out orcip_core
+xcore vdd vss ibias vcm vrst vref vth iin testen mode8en trim0 trim1 trim2 trim3 trim4 trim5 fire out orcip_core
 
 * start inside OUT's band, so the first pulse comes within one period
 .ic v(out)=0.7 v(iin)=0.55

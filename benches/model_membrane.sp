@@ -1,9 +1,14 @@
 Orcip model parameters: the membrane's own current, Cf and OUT's swing
 
-* Integrator, packet (FIRE held low, trim 8) and the sensor's 1 MOhm and 2 pF, each block fed
-* 1 uA. OUT is held at SUM until 6 ns. With no input, OUT's slope from 1 to 4 us gives I_off
-* (the OTA's offset across 1 MOhm and the switches' leakage); -1.5 uA from 4.5 to 5.5 us gives
-* Cf; -30 uA from 6 to 7 us and +30 uA from 7 to 8 us take OUT to its two swing limits.
+* Integrator, packet (FIRE held low, mid trim 32), bias block (TESTEN low, MODE8 high) and
+* clamp (its comparator input low) as in the core, with the sensor's 1 MOhm and 2 pF. Every
+* block takes its 1 uA from the bias block, and the bias block's ITEST and IKEEP outputs and
+* the clamp's switch sit on SUM as in the core, so that I_off holds each current into SUM with
+* no input: the OTA's offset across 1 MOhm, the test current's leakage when off, the
+* keep-alive's leakage while OUT is below its gate, and the switches' and junctions' leakage.
+* OUT is held at SUM until 6 ns. With no input, OUT's slope from 1 to 4 us gives I_off;
+* -1.5 uA from 4.5 to 5.5 us gives Cf; -30 uA from 6 to 7 us and +30 uA from 7 to 8 us take OUT
+* to its two swing limits.
 
 vdd vdd 0 {vdd}
 vvcm vcms 0 {0.55 + 0}
@@ -15,13 +20,17 @@ rvref vrefs vref 100
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
-vt3 trim3 0 {vdd}
+vt3 trim3 0 0
+vt4 trim4 0 0
+vt5 trim5 0 {vdd}
 vfire fire 0 0
+vten ten 0 0
+vmode8 mode8 0 {vdd}
+vcmp cmp 0 0
 
-iibi vdd ibi 1u
-ribi ibi 0 1g
-iibp vdd ibp 1u
-ribp ibp 0 1g
+* IBIAS: 1 uA drawn out of the pin, 1 GOhm beside it
+ibias ibias 0 1u
+rbias ibias 0 1g
 
 isens vcm sum pwl(0 0 4.5u 0 4.501u -1.5u 5.5u -1.5u 5.501u 0 6u 0 6.001u -30u 7u -30u 7.001u 30u 8u 30u)
 rsens sum vcm 1meg
@@ -31,8 +40,13 @@ vhold hold 0 pwl(0 1 5n 1 6n 0)
 shold out sum hold 0 swhold
 .model swhold sw vt=0.5 vh=0 ron=6.67k roff=1e14
 
-xint vdd 0 ibi vcm sum out out orcip_integrator
-xpkt vdd 0 ibp fire vref vrst sum trim0 trim1 trim2 trim3 orcip_packet
+xbias vdd 0 ibias ten mode8 vref out ib_ota ib_cmp ib_os ib_pkt sum sum orcip_bias
+xint vdd 0 ib_ota vcm sum out out orcip_integrator
+xpkt vdd 0 ib_pkt fire vref vrst sum trim0 trim1 trim2 trim3 trim4 trim5 orcip_packet
+xclamp vdd 0 cmp fire sum out trig orcip_clamp
+* the comparator's and one-shot's bias inputs, as their own mirrors take them
+xl1 ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u ng=1
+xl2 ib_os ib_os 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
 .save v(out) v(sum)
 .control

@@ -4,7 +4,8 @@
 //   +stimulus=ramp      +windows=W                0 to 8 uA over W windows of the mode, one step
 //                                                 a clock cycle
 //   +stimulus=sine      +windows=W +cycles=M      4 uA + A sin(2 pi M t / (W windows)), with
-//                       +amplitude_a=A            one step a clock cycle
+//                       +amplitude_a=A            one step a clock cycle, for W + 2 windows, so
+//                                                 that W valid codes follow the first window
 // with +trim=CODE, +orcip_params=FILE (the model's parameters) and +mode8=1 for the 8-bit mode
 // (a window of 256 clock cycles; 0 when left out). It writes the time of each
 // rising edge of FIRE in ns (+fire_file=FILE) and each valid code of the counter, one a line
@@ -76,7 +77,7 @@ module model_tb;
           !$value$plusargs("amplitude_a=%f", amplitude_a))
         $fatal(1, "model_tb: sine needs +windows, +cycles and +amplitude_a");
       steps = longint'(windows) * cycles_a_window;
-      for (longint k = 0; k < steps + 128; k++) begin
+      for (longint k = 0; k < steps + 2 * cycles_a_window + 128; k++) begin
         i_in = FullScaleA / 2 + amplitude_a * $sin(2.0 * 3.14159265358979 * cycles * k / steps);
         #(ClockNs);
       end

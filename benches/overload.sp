@@ -3,7 +3,7 @@ Orcip overload: 4.0 uA, then 4.0 uA plus over (16 uA in all by default, twice fu
 .include $ROOT/benches/include/counter.spice
 .include $ROOT/spice/orcip_core.spice
 .param iin=4u over=12u tover=16.0u tback=32.0u
-xcore vdd vss ibias vcm vrst vref vth iin testen trim0 trim1 trim2 trim3 fire out orcip_core
+xcore vdd vss ibias vcm vrst vref vth iin testen mode8en trim0 trim1 trim2 trim3 trim4 trim5 fire out orcip_core
 
 * over added for the whole second window after reset; back to 4.0 uA at the start of the third.
 * The counter takes the count that its synchroniser held two clocks before the window end, so

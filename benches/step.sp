@@ -3,7 +3,7 @@ Orcip step from rest: zero input with a 3 sigma OTA offset, then 0.5 uA from a w
 .include $ROOT/benches/include/counter.spice
 .include $ROOT/spice/orcip_core.spice
 .param iin=0 tstep=16.0u
-xcore vdd vss ibias vcm vrst vref vth iin testen trim0 trim1 trim2 trim3 fire out orcip_core
+xcore vdd vss ibias vcm vrst vref vth iin testen mode8en trim0 trim1 trim2 trim3 trim4 trim5 fire out orcip_core
 
 * The OTA's 3 sigma offset of 5.4 mV over the sensor's 1 MOhm draws 5.4 nA out of SUM.
 ioffset iin vcm 5.4n

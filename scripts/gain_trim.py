@@ -25,9 +25,11 @@ BASE_SHARE, STEP_SHARE = 0.84, 0.005   # the packet at code c is (0.84 + 0.005 c
 FIRST_PULSE, LAST_PULSE = 3, 8
 CODES = range(64)
 FULL_COUNT8 = 4 * measure.FULL_COUNT   # 240 at 7.5 uA in 8-bit mode
+OUT_START_V, VTH_V, CF_MAX_F = 0.7, 0.5, 8.8e-12   # OUT's start, VTH, and Cf at the +10 % MIM corner
+Q_MAX_C = 2.27e-12   # the largest packet: mid code at the +10 % MIM corner with +3 % of systematic error
 
 
-def deck(header, netlist, code, temp, stop, current_a, mode8):
+def deck(header, netlist, code, temp, stop, current_a, mode8, out_start=OUT_START_V):
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
     if f".temp {temp:g}" not in header:
         raise measure.MeasureError("the header sets no temperature")
@@ -38,7 +40,7 @@ def deck(header, netlist, code, temp, stop, current_a, mode8):
 .include "{ROOT}/spice/orcip_core.spice"
 .param iin={current_a:g} trim={code} mode8={1 if mode8 else 0}
 xcore vdd vss ibias vcm vrst vref vth iin vss mode8_static trim0 trim1 trim2 trim3 trim4 trim5 fire out orcip_core
-.ic v(out)=0.7 v(iin)=0.55
+.ic v(out)={out_start:g} v(iin)=0.55
 .save v(fire)
 .control
 tran 2n {stop:g} 0 1n
@@ -48,16 +50,21 @@ wrdata fire.txt v(fire)
 """
 
 
+def stop_time(current_a, last, out_start=OUT_START_V):
+    """A run long enough for pulse `last` with the largest packet and Cf: OUT's fall to VTH,
+    then last - 1 periods, then 0.3 pC and 0.3 us of margin."""
+    return ((out_start - VTH_V) * CF_MAX_F + (last - 1) * Q_MAX_C + 0.3e-12) / current_a + 0.3e-6
+
+
 def count_at(code, temp, folder, header, netlist, vdd, mode8=True, current_a=INPUT_A,
-             first=FIRST_PULSE, last=LAST_PULSE):
+             first=FIRST_PULSE, last=LAST_PULSE, out_start=OUT_START_V):
     """N in 6-bit LSB (pulse rate x 16 us) of the core at one current, trim code, mode and
-    temperature, from pulses first to last after OUT starts at 0.7 V."""
+    temperature, from pulses first to last after OUT starts at out_start."""
     run = os.path.join(folder, f"core_{current_a * 1e9:.0f}na_trim{code}_{'8' if mode8 else '6'}bit_{temp:g}C")
     os.makedirs(run, exist_ok=True)
-    # the first pulse comes after 0.2 V x 8 pF; each period is about 2 pC / I
-    stop = (1.6e-12 + (last + 1) * 2.4e-12) / current_a + 0.5e-6
+    stop = stop_time(current_a, last, out_start)
     with open(os.path.join(run, "core.sp"), "w") as file:
-        file.write(deck(header, netlist, code, temp, stop, current_a, mode8))
+        file.write(deck(header, netlist, code, temp, stop, current_a, mode8, out_start))
     with open(os.path.join(run, "core.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     text = open(os.path.join(run, "core.log")).read()

@@ -11,13 +11,66 @@ from orcip_measure import MeasureError  # noqa: E402
 
 
 def test_charge_of_each_code_from_its_bits():
-    measured = {0: 1.0, 1: 1.5, 2: 3.0, 4: 5.0, 8: 11.0}
+    measured = {0: 1.0, 1: 1.25, 2: 1.5, 4: 3.0, 8: 5.0, 16: 11.0, 32: 21.0}
     assert bench.packet_charge(measured, 0) == 1.0
-    assert bench.packet_charge(measured, 8) == 11.0
-    # 1 + 0.5 + 2 + 4 + 10
-    assert bench.packet_charge(measured, 15) == pytest.approx(17.5)
-    # bits 1 and 2, not 0 and 3: a swapped bit order would give 1 + 0.5 + 10
-    assert bench.packet_charge(measured, 6) == pytest.approx(7.0)
+    assert bench.packet_charge(measured, 32) == 21.0
+    # 1 + 0.25 + 0.5 + 2 + 4 + 10 + 20
+    assert bench.packet_charge(measured, 63) == pytest.approx(37.75)
+    # bits 1 and 4: 1 + 0.5 + 10; a reversed bit order (bits 4 and 1 read as 1 and 4) would give
+    # 1 + 2 + 0.5, and bits 0 and 5 would give 1 + 0.25 + 20
+    assert bench.packet_charge(measured, 18) == pytest.approx(11.5)
+    # the highest bit alone
+    assert bench.packet_charge(measured, 33) == pytest.approx(21.25)
+
+
+def test_clamp_time_constant_from_the_recovered_share():
+    # closed 15 - 2 + 3 = 16 ns; 1 - exp(-16 / 8) = 86.466 % recovered
+    assert bench.clamp_tau(86.4665, 2.0, 3.0) == pytest.approx(8e-9, rel=1e-4)
+    # a later close leaves less time: the same share then means a faster switch
+    assert bench.clamp_tau(86.4665, 6.0, 3.0) == pytest.approx(6e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("args", [(0.0, 2.0, 3.0), (100.0, 2.0, 3.0), (50.0, 20.0, 3.0), (-5.0, 2.0, 3.0)])
+def test_clamp_time_constant_without_a_closed_switch_fails(args):
+    with pytest.raises(MeasureError):
+        bench.clamp_tau(*args)
+
+
+def test_range_ratio_takes_the_larger_tolerance():
+    # N = 4: 0.5 % is 0.02 LSB, the floor; an error of 0.04 LSB is twice the tolerance
+    assert bench.range_ratio(4.04, 4.0) == pytest.approx(2.0)
+    # N = 32: 0.5 % is 0.16 LSB; the same 0.04 LSB is a quarter of it, either sign
+    assert bench.range_ratio(31.96, 32.0) == pytest.approx(0.25)
+    assert bench.range_ratio(32.04, 32.0) == pytest.approx(0.25)
+    # N = 2: the floor of 0.02 LSB holds, not 0.01
+    assert bench.range_ratio(2.01, 2.0) == pytest.approx(0.5)
+
+
+def test_mid_code_alone_gives_each_code_by_the_design_law(monkeypatch):
+    printed = {
+        "oneshot": "tp_ns = 140\ntrearm_ns = 20\n",
+        "comparator": "delay_ns = 10\nfire_ns = 16\ntrip_mv = 1\n",
+        "bias": "itest_055_ua = 4.0\nitest_off_na = 1.0\nkeepalive_na = 21\nkeepalive_off_na = 0.5\nkeepalive_gate_v = 0.81\n",
+        "clamp": "recovered_pct = 86.4665\nclose_ns = 2\nopen_ns = 3\n",
+        "membrane": "cf_pf = 8\nioff_na = 2\nout_min_v = 0.3\nout_max_v = 0.9\n",
+        # OUT steps 0 V a period: Q = (7.5 uA + 2 nA) x 2 pC / 7.5 uA
+        "packets": "out_step_32 = 0\ntau_32 = 1e-8\n",
+    }
+    monkeypatch.setattr(bench, "run_ngspice", lambda folder, name, text: printed[name])
+    monkeypatch.setattr(bench, "deck_of", lambda *args: "")
+    params = bench.parameters("unused", "", "unused", codes=(32,))
+    q32 = (7.5e-6 + 2e-9) * 2e-12 / 7.5e-6
+    assert params["q_eff_32"] == pytest.approx(q32)
+    assert params["q_eff_0"] == pytest.approx(q32 * 0.84)
+    assert params["q_eff_63"] == pytest.approx(q32 * 1.155)
+    # each current less its own leakage when off, which I_off already holds
+    assert params["i_keep_a"] == pytest.approx(20.5e-9)
+    assert params["i_test_a"] == pytest.approx(4.0e-6 - 1e-9)
+    assert params["td_cmp_s"] == pytest.approx(10e-9)
+    assert params["td_os_s"] == pytest.approx(6e-9)
+    assert params["tau_clamp_s"] == pytest.approx(8e-9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        bench.parameters("unused", "", "unused", codes=(0, 32))
 
 
 def test_printed_figures_are_read():
@@ -36,3 +89,5 @@ def test_model_count_is_the_charge_balance():
     params = {"i_off_a": 1e-9, "i_keep_a": 19e-9, "q_eff_7": 2e-12}
     # 16 us x 7.52 uA / 2 pC
     assert bench.model_count(params, 7, 7.5e-6) == pytest.approx(60.16)
+    # the keep-alive gated off: 16 us x 7.501 uA / 2 pC
+    assert bench.model_count(params, 7, 7.5e-6, keep=False) == pytest.approx(60.008)
