@@ -8,8 +8,10 @@ rib ib 0 1g
 vth thsrc 0 {0.5 + 0}
 rth thsrc inp 1k
 
-* integrator output falling at 1 V/us through the OTA's output resistance
-vramp rsrc 0 pwl(0 0.6 50n 0.6 250n 0.4)
+* integrator output falling at 1 V/us through the OTA's output resistance, after 400 ns at
+* rest: the one-shot's latch leaves the operating point undecided and may fire once at the
+* start, which is over (Tp and Trearm) by 200 ns
+vramp rsrc 0 pwl(0 0.6 400n 0.6 600n 0.4)
 rramp rsrc inn 1k
 
 * next stages as in the core: the clamp takes the comparator's output and passes it on TRIG to
@@ -27,11 +29,11 @@ xwfire fire 0 cparasitic c=25f
 
 .save v(out) v(inn) v(inp) v(vdd) v(fire)
 .control
-tran 0.1n 300n
+tran 0.1n 650n
 meas tran tcross when v(inn)=0.5 fall=1
 let half = v(vdd)[0] / 2
-meas tran tout when v(out)=$&half rise=1
-meas tran tfire when v(fire)=$&half rise=1
+meas tran tout when v(out)=$&half rise=1 td=300n
+meas tran tfire when v(fire)=$&half rise=1 td=300n
 let delay_ns = (tout - tcross) * 1e9
 * from the crossing of VTH to FIRE's rise, through the clamp's gates and the one-shot
 let fire_ns = (tfire - tcross) * 1e9

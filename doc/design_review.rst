@@ -323,3 +323,140 @@ the test-mode sequence sound, and no major fault.
        do not compare.
      - Both are quoted by method: the ungated counter measured the new way draws 28.8 uW.
      - README, counter power.
+
+Review of the built converter
+=============================
+
+The converter as signed off (every specification row met) was reviewed by three reviewers
+who had no part in it, one kind of failure each: the analog circuit in ordinary operation
+and at its limits; the model, counter, flow and measurement scripts; the drawn blocks with
+their extraction. They read the netlists, benches, scripts, layouts and configurations; the
+analog reviewer ran whole-core decks of its own at 8 uA at slow and fast on the extracted
+blocks, the logic reviewer ran the tests, the logic bench and mutations of the counter, and
+the layout reviewer ran the comparator's own configuration, compared every merged netlist
+with Magic's and ran the kit's antenna deck on two blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 38 27 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R18
+     - serious (figure)
+     - The stretch row enob printed 6.2 bits from a fine code that the host worked out from
+       the model's FIRE times, which the IP does not give out. The counter's own codes of
+       the same sine give 5.4 bits.
+     - enob is taken from the counter's codes of the model's sine and printed as the unmet
+       stretch row it is (signoff/pending); the interpolated figure is printed beside it as
+       the project figure ``enob_fine_pulse_times``, named as such, until the counter gives
+       its stamps.
+     - ``model`` bench, rows enob (counter codes) and the printed figure
+       enob_fine_pulse_times; README and datasheet.
+   * - R19
+     - serious (layout)
+     - ``layout/orcip_packet.py`` read the schematic and placed its tracks with a left-edge
+       channel router, so an edit of the schematic could re-pack the tracks beside TOP
+       unseen.
+     - The packet's placement and its Metal3 track and Metal4 column tables are written out
+       in the script, with TOP's neighbours chosen and shielded; it reads no schematic and
+       runs no router. Redrawn once with the 6-bit trim array.
+     - ``signoff/orcip_packet.toml`` (drc, lvs, pex, its row) and the whole-core rows on the
+       new extraction.
+   * - R20
+     - moderate (model)
+     - The model missed currents into SUM that the block benches measure (the test
+       current's leakage when off), so it read up to 1.2 % off the core at 0.5 uA at fast.
+     - The model takes the test current's leakage, the keep-alive (on and gated) and the
+       membrane's own offset current from the block benches at the corner. A project row
+       model_range compares the model's rate with the whole core's at 0.5, 2 and 4 uA.
+     - ``model_range`` row, every corner (within 0.5 % or 0.02 LSB, whichever is larger).
+   * - R21
+     - minor (model)
+     - The model had no overload clamp: after 16 uA for a window its next window at 4 uA held
+       34 pulses against the core's 32.
+     - The clamp is modelled: OUT moves towards SUM in the rearm gap after a packet that
+       ended below VTH, with the time constant from the clamp bench.
+     - ``model`` bench: the clamp's time constant from ``benches/clamp.sp``; the model's
+       overload case in ``tests/test_model.py`` against the core's recorded ``make
+       overload`` result.
+   * - R22
+     - minor (flow)
+     - ``flow/corner_sta.tcl`` wrote unannotated nets, unconstrained endpoints and slew,
+       capacitance and fanout violators into ``paths_CORNER.rpt``, and the flow bench never
+       read them.
+     - The flow bench reads those sections and fails on any entry or on a missing section.
+     - ``tests/test_flow_report.py`` with the reports in ``tests/cases/flow`` (a garbled and
+       a failing one); ``flow`` bench.
+   * - R23
+     - minor (bench)
+     - No row held the clamp open inside 0 to 8 uA, and the comparator bench loaded the
+       comparator with the one-shot only.
+     - A row on the clamp switch's gate at 8 uA; the comparator bench loads the comparator
+       with the clamp and the one-shot as in the core.
+     - ``clamp_open`` row, every corner; comparator_delay on the new load.
+   * - R24
+     - minor (docs)
+     - The README said that the linearity rate comes from pulses 2 to 7; the script uses 2
+       to 4.
+     - README corrected.
+     - Reading of ``scripts/rate_fit.py`` against the README.
+
+Review of the 8-bit mode plan
+=============================
+
+The plan's section on the 8-bit mode and the fine code was reviewed by one reviewer who had
+no part in it and read only the specification and the plan, by reading and arithmetic; no
+circuit was simulated. Each finding changed the plan; none eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 38 27 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R25
+     - serious
+     - gain_error8 <= 1.5 LSB8 is 0.625 % at code 240. With 1 % trim steps the +10 % MIM
+       corner leaves up to 0.55 % (1.32 LSB8) at 27 C, about 1.6 LSB8 at 0 or 85 C.
+     - A 6-bit trim of 0.5 % steps (a 10 fF and a 20 fF unit, then 1, 2, 4 and 8 units of
+       40 fF), -16 % to +15.5 % around code 32.
+     - ``gain`` bench: gain_error8 at every corner and at 0, 27 and 85 C; ``packet`` bench
+       at the worst codes.
+   * - R26
+     - serious (CI)
+     - A trim search over every code would run about 33 whole-core points a corner and
+       temperature; convert8 simulates about 200 us.
+     - The search stays on the code computed from the mid code's rate and its neighbours at
+       27 C and reuses it at 0 and 85 C; convert8 is a make target with its result
+       recorded.
+     - ``.ci/run``'s printed CPU time; ``make convert8`` recorded in the README.
+   * - R27
+     - serious
+     - The offset8 budget left out the OTA's mismatch offset over 1 MOhm and a new keep-alive
+       switch's leakage on SUM: a 3 sigma die read 0.51 to 0.54 LSB8.
+     - In 8-bit mode the keep-alive flows only while OUT is above its band; the test
+       current's leakage when off <= 2 nA and the keep-alive switch's <= 1 nA at 85 C.
+     - offset8 and ota_offset rows; itest_leakage (<= 2 nA) and keepalive_switch_leakage
+       (<= 1 nA), every corner.
+   * - R28
+     - serious (mode change)
+     - A keep-alive gated by OUT parks OUT at the gate (about 0.81 V) at zero input, adding
+       up to a quarter packet to the deficit of R16.
+     - The keep-alive is gated in 8-bit mode only; in 8-bit mode the first full window
+       after a step from zero must read within 1.5 LSB8, in 6-bit mode within 1 LSB (R16).
+     - ``make step`` (benches step and step8) at both MIM corners, recorded in the README.
+   * - R29
+     - minor
+     - Stamps counted in whole CLK cycles can both be 0 when the pulses on either side of a
+       window end fall within one cycle of it, so the fine code's phase is 0/0.
+     - Stamps count CLK edges between the edge where the synchronised count changes and the
+       window's edges (stamp_first >= 1).
+     - Comes with the counter's stamps, after the 8-bit mode: a logic bench case at 8 uA's
+       rate and the host formula's tests.

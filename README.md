@@ -349,7 +349,7 @@ it.
 | bench | file | what it runs |
 |---|---|---|
 | convert | `benches/convert.sp` | whole core and the counter in Icarus (d_cosim), two windows at 4.0 uA |
-| linearity | `benches/linearity.sp`, `scripts/rate_fit.py` | whole core at nine currents, pulse rate from pulses 2 to 7, least-squares line |
+| linearity | `benches/linearity.sp`, `scripts/rate_fit.py` | whole core at nine currents, pulse rate from pulses 2 to 4 (the period from the second to the fourth rising edge of FIRE), least-squares line; the same rate in 6-bit and 8-bit LSB |
 | gain | `scripts/gain_trim.py` | trim search at 27 C on the whole core at 7.5 uA, then N at the row's temperature |
 | testcurrent | `benches/testcurrent.sp` | bias ITEST into the integrator, OUT held by a DC path across Cf; 30 mismatch samples |
 | power | `benches/power.sp` | whole core at 7.5 uA, VDD and VREF power averaged over 5 us; the clamp's switch gate |
@@ -362,14 +362,18 @@ it.
 | clamp | `benches/clamp.sp` | the clamp alone: OUT's recovery towards SUM in a 15 ns gap, TRIG's delay |
 | noise | `benches/noise.sp` | the front end's input-referred current noise from .noise (`make noise`) |
 | oneshot | `benches/oneshot.sp` | Tp, Trearm, free-running rate, power-up state |
-| comparator | `benches/comparator.sp` | delay on a 1 V/us ramp, loaded by the one-shot |
+| comparator | `benches/comparator.sp` | delay on a 1 V/us ramp, loaded by the clamp and the one-shot as in the core |
 | offset | `benches/offset.sp` | the OTA's input offset; 30 mismatch samples |
 | itest_sweep | `benches/itest_sweep.sp` | test current against SUM from 0.40 to 0.70 V, its leakage when off, the keep-alive (`make sweep-itest`) |
 | integrator_gbw | `benches/integrator_gbw.sp` | the integrator alone: GBW, phase margin and DC gain with its real loads |
 | comparator_delay | `benches/comparator_delay.sp` | the comparator alone: trip point and delay from it; 30 mismatch samples |
 | oneshot_timing | `benches/oneshot_timing.sp` | the one-shot alone: Tp, Trearm, spacing, delay; 30 mismatch samples |
 | packet_charge | `benches/packet_charge.sp` | the packet alone, SUM held: charge at code 8; 30 mismatch samples |
-| step | `benches/step.sp` | zero input with a 3 sigma offset current out of SUM, then 0.5 uA from a window start (`make step`) |
+| model_range | `scripts/model_bench.py range` | the model's rate against the whole core's at 0.5, 2 and 4 uA, pulses 1 to 3 from the same OUT start |
+| clamp_open | `benches/clamp_open.sp` | whole core at 8 uA: the clamp switch's largest gate voltage |
+| step | `benches/step.sp` | zero input with a 3 sigma offset current out of SUM, then 0.5 uA from a window start, 6-bit mode (`make step`) |
+| step8 | `benches/step8.sp` | the same in 8-bit mode: zero input, then 0.5 uA from a window start, first full 8-bit window (`make step`) |
+| convert8 | `benches/convert8.sp` | whole core and the counter in 8-bit mode at 4.0 uA, to the second valid window (`make convert8`) |
 | overload | `benches/overload.sp` | 4.0 uA, then 12 or 16 uA for a window, then 4.0 uA from a window start (`make overload`) |
 
 ## Documents
