@@ -27,6 +27,9 @@ vfire fire 0 0
 vten ten 0 0
 vmode8 mode8 0 {vdd}
 vcmp cmp 0 0
+* the clamp's latch powers up either way: one pulse on the clamp's own FIRE input while its
+* comparator input is low clears it, as the end of any normal packet does in the core
+vfirec firec 0 pwl(0 0 1n 0 1.2n {vdd} 3n {vdd} 3.2n 0)
 
 * IBIAS: 1 uA drawn out of the pin, 1 GOhm beside it
 ibias ibias 0 1u
@@ -43,7 +46,7 @@ shold out sum hold 0 swhold
 xbias vdd 0 ibias ten mode8 vref out ib_ota ib_cmp ib_os ib_pkt sum sum orcip_bias
 xint vdd 0 ib_ota vcm sum out out orcip_integrator
 xpkt vdd 0 ib_pkt fire vref vrst sum trim0 trim1 trim2 trim3 trim4 trim5 orcip_packet
-xclamp vdd 0 cmp fire sum out trig orcip_clamp
+xclamp vdd 0 cmp firec sum out trig orcip_clamp
 * the comparator's and one-shot's bias inputs, as their own mirrors take them
 xl1 ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u ng=1
 xl2 ib_os ib_os 0 0 sg13_lv_nmos w=2u l=2u ng=1

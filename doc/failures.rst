@@ -232,3 +232,12 @@ The first power report propagated activity from the inputs, which gives a regist
 no activity and says nothing true of a gated clock. The flow bench now simulates the routed
 netlist in Icarus for four windows at 7.5 uA, checks that each of their codes reads 60, and
 reads every pin's activity from that run: 28.8 uW for the ungated counter, 4.5 uW gated.
+
+Membrane bench held by the clamp's latch
+----------------------------------------
+With the overload clamp added to the model's membrane bench (``benches/model_membrane.sp``),
+OUT moved 10 mV for 30 uA: the clamp's latch powered up in its overload state, and with FIRE
+held low nothing cleared it, so its switch joined OUT to SUM for the whole run. In the core the
+latch's TRIG output fires the one-shot once and the end of that packet clears it. The bench now
+gives the clamp's own FIRE input one pulse at 1 ns while its comparator input is low; at tt it
+then read Cf 8.04 pF and OUT's swing 0.0004 to 1.196 V.
