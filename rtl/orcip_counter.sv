@@ -1,33 +1,56 @@
 // Orcip window counter.
-// A 12-bit Gray counter advances on every rising edge of fire, so a sample taken in the clock
-// domain sees at most one bit in motion. Every 64 clock cycles (1024 in test mode) we take the
+// A 14-bit Gray counter advances on every rising edge of fire, so a sample taken in the clock
+// domain sees at most one bit in motion; 1024 us at the fastest spacing of 125 ns holds 8192
+// pulses, which the 14-bit count holds without wrapping (R8). At each window end we take the
 // difference of the synchronised count from the one at the last window end, and give it out
-// saturated to 63 (1023) with valid high for a cycle. Nothing is cleared between windows, so the
-// residue of a pulse that straddles a window end is carried into the next code. A change of the
-// test pin takes effect at a window end, and test_en follows one cycle later, so that the valid
-// code of the last window before the change still goes out with the mode it was counted in.
+// saturated to the mode's full code with valid high for a cycle:
+//   mode      test mode8  window (clk cycles)  code
+//   6-bit      0    0       64                 0 to 63
+//   6-bit test 1    0     1024                 0 to 1023
+//   8-bit      0    1      256                 0 to 255
+//   8-bit test 1    1     4096                 0 to 4095
+// Nothing is cleared between windows, so the residue of a pulse that straddles a window end is
+// carried into the next code. The test and mode8 pins obey the same rules (R13): each passes a
+// two-flop synchroniser, a change takes effect at a window end, the window that follows a change
+// of either (and the first after reset) gives no code, and test_en and mode8_en follow one cycle
+// after the window end, so that the valid code of the last window before a change still goes
+// out with the mode it was counted in.
 //
 // Power: a register takes a clock edge only where it can change. The upper bits of the Gray
 // count take one pulse in eight; of the window position, two bits take every edge and four one
-// edge in four; the synchronisers take the two edges before a window end, and the window's
+// edge in four, and the count of blocks one edge in 64; the synchronisers take the two edges before a window end, and the window's
 // results the window end and the edge after it (see "clock gates").
 `timescale 1ns / 1ps
 
 module orcip_counter (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       test,
-    input  logic       fire,
-    output logic [9:0] code,
-    output logic       valid,
-    output logic       test_en
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        test,
+    input  logic        mode8,
+    input  logic        fire,
+    output logic [11:0] code,
+    output logic        valid,
+    output logic        test_en,
+    output logic        mode8_en
 );
 
-  localparam int CountBits = 12;
+  localparam int CountBits = 14;
 
-  // the last cycle of a window, counted from 0
-  localparam logic [9:0] NormalLast = 10'd63;
-  localparam logic [9:0] TestLast = 10'd1023;
+  // the last cycle of a window, counted from 0, which is also the mode's full code
+  localparam logic [11:0] NormalLast = 12'd63;
+  localparam logic [11:0] TestLast = 12'd1023;
+  localparam logic [11:0] Mode8Last = 12'd255;
+  localparam logic [11:0] Test8Last = 12'd4095;
+
+  // the window's last cycle of a mode {mode8, test}
+  function automatic logic [11:0] last_of(input logic [1:0] of_mode);
+    case (of_mode)
+      2'b01:   return TestLast;
+      2'b10:   return Mode8Last;
+      2'b11:   return Test8Last;
+      default: return NormalLast;
+    endcase
+  endfunction
 
   function automatic logic [CountBits-1:0] gray_to_binary(input logic [CountBits-1:0] gray);
     logic [CountBits-1:0] binary;
@@ -76,21 +99,22 @@ module orcip_counter (
 
   // window position
   // A window is made of 64-cycle blocks: position counts the cycles of a block up to 63, and
-  // blocks_left the blocks that follow the running one (0 in normal mode, 15 to 0 in test mode).
-  // The window ends at position 63 of its last block. A window end starts the next window at
-  // position 63 - last[5:0] (0 for both lengths) with last[9:6] blocks to follow, after the mode
-  // that the same edge sets; a reset starts it as a normal window.
-  logic       mode, next_mode;
-  logic [9:0] last, next_last;
-  logic [1:0] cycle_low;
-  logic [5:2] cycle_mid;
-  logic [5:0] position, start, next_start;
-  logic [3:0] blocks_left;
-  logic       window_end;
-  logic       clk_rst_n;
+  // blocks_left the blocks that follow the running one (0 in 6-bit mode, 3 to 0 in 8-bit mode,
+  // 15 to 0 in 6-bit test mode, 63 to 0 in 8-bit test mode). The window ends at position 63 of
+  // its last block. A window end starts the next window at position 63 - last[5:0] (0 for every
+  // length) with last[11:6] blocks to follow, after the mode that the same edge sets; a reset
+  // starts it as a 6-bit window.
+  logic [1:0]  mode, next_mode;  // {mode8, test} of the running window, and of the next
+  logic [11:0] last, next_last;
+  logic [1:0]  cycle_low;
+  logic [5:2]  cycle_mid;
+  logic [5:0]  position, start, next_start;
+  logic [5:0]  blocks_left;
+  logic        window_end;
+  logic        clk_rst_n;
 
-  assign last       = mode ? TestLast : NormalLast;
-  assign next_last  = next_mode ? TestLast : NormalLast;
+  assign last       = last_of(mode);
+  assign next_last  = last_of(next_mode);
   assign start      = ~last[5:0];
   assign next_start = ~next_last[5:0];
   assign position   = {cycle_mid, cycle_low};
@@ -147,25 +171,27 @@ module orcip_counter (
   assign clk_rst_n = reset_sync[1];
 
   // synchronisers
-  // Two flops each, clocked only at the two edges before a window end: the first samples the count
-  // and test two edges before the window end, the second takes that sample one full period later,
-  // and the window end reads the second.
+  // Two flops each, clocked only at the two edges before a window end: the first samples the
+  // count, test and mode8 two edges before the window end, the second takes that sample one full
+  // period later, and the window end reads the second.
   logic [CountBits-1:0] gray_meta, gray_sync;
-  logic [1:0]           test_sync;
+  logic [1:0]           test_sync, mode8_sync;
 
   always_ff @(posedge clk_sync or negedge clk_rst_n) begin
     if (!clk_rst_n) begin
       gray_meta <= '0;
       gray_sync <= '0;
       test_sync <= 2'b00;
+      mode8_sync <= 2'b00;
     end else begin
       gray_meta <= fire_gray;
       gray_sync <= gray_meta;
       test_sync <= {test_sync[0], test};
+      mode8_sync <= {mode8_sync[0], mode8};
     end
   end
 
-  assign next_mode = test_sync[1];
+  assign next_mode = {mode8_sync[1], test_sync[1]};
 
   // window end
   logic [CountBits-1:0] count, previous, delta;
@@ -176,28 +202,30 @@ module orcip_counter (
 
   always_ff @(posedge clk_end or negedge clk_rst_n) begin
     if (!clk_rst_n) begin
-      blocks_left <= NormalLast[9:6];
+      blocks_left <= NormalLast[11:6];
       previous <= '0;
       primed   <= 1'b0;
-      mode     <= 1'b0;
+      mode     <= 2'b00;
       test_en  <= 1'b0;
+      mode8_en <= 1'b0;
       code     <= '0;
       valid    <= 1'b0;
     end else begin
-      valid   <= 1'b0;
-      test_en <= mode;
-      if (window_end) blocks_left <= next_last[9:6];
+      valid    <= 1'b0;
+      test_en  <= mode[0];
+      mode8_en <= mode[1];
+      if (window_end) blocks_left <= next_last[11:6];
       else if (position == 6'd63) blocks_left <= blocks_left - 1'b1;
       if (window_end) begin
         previous <= count;
-        // The window that follows a reset or a change of mode is not given out: its start was
-        // not a window end of the same mode.
+        // The window that follows a reset or a change of either mode pin is not given out: its
+        // start was not a window end of the same mode.
         primed   <= (next_mode == mode);
         mode     <= next_mode;
+        // the full code of a mode is its window's last cycle
         if (primed) begin
           valid <= 1'b1;
-          if (mode) code <= (delta > 12'd1023) ? 10'd1023 : delta[9:0];
-          else code <= (delta > 12'd63) ? 10'd63 : delta[9:0];
+          code  <= (delta > {2'b00, last}) ? last : delta[11:0];
         end
       end
     end

@@ -19,8 +19,10 @@ def run_bench(tmp_path, bench, *sources):
 
 def test_each_valid_code_carries_its_window_mode(tmp_path):
     output = run_bench(tmp_path, "tests/rtl/counter_modes_tb.sv", "rtl/orcip_counter.sv")
-    summary = re.search(r"counter_modes: (\d+) checks, (\d+) normal and (\d+) test codes, (\d+) failures", output)
+    summary = re.search(r"counter_modes: (\d+) checks, (\d+) 6-bit, (\d+) 6-bit test, (\d+) 8-bit and (\d+) 8-bit test "
+                        r"codes, (\d+) failures", output)
     assert summary, output
-    checks, normal, test, failures = map(int, summary.groups())
+    checks, normal, test, mode8, test8, failures = map(int, summary.groups())
     assert "FAIL" not in output, output
-    assert failures == 0 and normal >= 10 and test >= 8 and checks == normal + test
+    assert failures == 0 and normal >= 10 and test >= 8 and mode8 >= 8 and test8 >= 8
+    assert checks == normal + test + mode8 + test8

@@ -8,8 +8,8 @@ COUNTER = os.path.join(ROOT, "rtl", "orcip_counter.sv")
 REFERENCE = os.path.join(ROOT, "tests", "rtl", "counter_reference.sv")
 BENCH = os.path.join(ROOT, "tests", "rtl", "counter_gating_tb.sv")
 FAULT = os.path.join(ROOT, "tests", "faults", "window_one_short.patch")
-SUMMARY = re.compile(r"counter_gating: (\d+) checks, (\d+) valid codes \((\d+) in test mode, (\d+) saturated\), "
-                     r"(\d+) resets, (\d+) mismatches")
+SUMMARY = re.compile(r"counter_gating: (\d+) checks, (\d+) valid codes \((\d+) in 6-bit test mode, (\d+) in 8-bit mode, "
+                     r"(\d+) in 8-bit test mode, (\d+) saturated\), (\d+) resets, (\d+) mismatches")
 
 
 def run_gating_bench(tmp_path, counter):
@@ -25,11 +25,14 @@ def run_gating_bench(tmp_path, counter):
 
 
 def test_gated_counter_matches_the_ungated_one_at_its_ports(tmp_path):
-    output, (checks, codes, test_codes, saturated, resets, mismatches) = run_gating_bench(tmp_path, COUNTER)
+    output, figures = run_gating_bench(tmp_path, COUNTER)
+    checks, codes, test_codes, mode8_codes, test8_codes, saturated, resets, mismatches = figures
     assert "FAIL" not in output, output
     assert mismatches == 0
-    # the draw covers every case: both modes, saturated codes, resets
-    assert checks > 200000 and codes > 500 and test_codes >= 20 and saturated >= 50 and resets >= 10
+    # the draw covers every case: the four modes, saturated codes, resets
+    normal_codes = codes - test_codes - mode8_codes - test8_codes
+    assert checks > 350000 and normal_codes >= 50 and test_codes >= 10 and mode8_codes >= 50 and test8_codes >= 10
+    assert saturated >= 30 and resets >= 10
 
 
 def test_gating_bench_sees_the_short_window(tmp_path):

@@ -4,16 +4,18 @@
 `timescale 1ns / 1ps
 
 module orcip_counter_reference (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       test,
-    input  logic       fire,
-    output logic [9:0] code,
-    output logic       valid,
-    output logic       test_en
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        test,
+    input  logic        mode8,
+    input  logic        fire,
+    output logic [11:0] code,
+    output logic        valid,
+    output logic        test_en,
+    output logic        mode8_en
 );
 
-  localparam int CountBits = 12;
+  localparam int CountBits = 14;
 
   function automatic logic [CountBits-1:0] gray_to_binary(input logic [CountBits-1:0] gray);
     logic [CountBits-1:0] binary;
@@ -45,29 +47,39 @@ module orcip_counter_reference (
   assign clk_rst_n = reset_sync[1];
 
   logic [CountBits-1:0] gray_meta, gray_sync;
-  logic [1:0]           test_sync;
+  logic [1:0]           test_sync, mode8_sync;
 
   always_ff @(posedge clk or negedge clk_rst_n) begin
     if (!clk_rst_n) begin
       gray_meta <= '0;
       gray_sync <= '0;
       test_sync <= 2'b00;
+      mode8_sync <= 2'b00;
     end else begin
       gray_meta <= fire_gray;
       gray_sync <= gray_meta;
       test_sync <= {test_sync[0], test};
+      mode8_sync <= {mode8_sync[0], mode8};
     end
   end
 
-  // window
-  logic [9:0]           cycle;
-  logic [9:0]           last_cycle;
+  // window; mode is {mode8, test}, and a mode's full code is its window's last cycle
+  logic [11:0]          cycle;
+  logic [11:0]          last_cycle;
   logic                 window_end;
   logic [CountBits-1:0] count, previous, delta;
   logic                 primed;
-  logic                 mode;
+  logic [1:0]           mode, next_mode;
 
-  assign last_cycle = mode ? 10'd1023 : 10'd63;
+  always_comb begin
+    case (mode)
+      2'b00: last_cycle = 12'd63;
+      2'b01: last_cycle = 12'd1023;
+      2'b10: last_cycle = 12'd255;
+      default: last_cycle = 12'd4095;
+    endcase
+  end
+  assign next_mode  = {mode8_sync[1], test_sync[1]};
   assign window_end = (cycle == last_cycle);
   assign count      = gray_to_binary(gray_sync);
   assign delta      = count - previous;
@@ -77,22 +89,23 @@ module orcip_counter_reference (
       cycle    <= '0;
       previous <= '0;
       primed   <= 1'b0;
-      mode     <= 1'b0;
+      mode     <= 2'b00;
       test_en  <= 1'b0;
+      mode8_en <= 1'b0;
       code     <= '0;
       valid    <= 1'b0;
     end else begin
-      valid   <= 1'b0;
-      test_en <= mode;
+      valid    <= 1'b0;
+      test_en  <= mode[0];
+      mode8_en <= mode[1];
       if (window_end) begin
         cycle    <= '0;
         previous <= count;
-        primed   <= (test_sync[1] == mode);
-        mode     <= test_sync[1];
+        primed   <= (next_mode == mode);
+        mode     <= next_mode;
         if (primed) begin
           valid <= 1'b1;
-          if (mode) code <= (delta > 12'd1023) ? 10'd1023 : delta[9:0];
-          else code <= (delta > 12'd63) ? 10'd63 : delta[9:0];
+          code  <= (delta > {2'b00, last_cycle}) ? last_cycle : delta[11:0];
         end
       end else begin
         cycle <= cycle + 1'b1;
