@@ -25,21 +25,21 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # asynchronous inputs
-# test enters the two-flop synchroniser test_sync. rst_n is asserted and released at any time:
+# test and mode8 enter the two-flop synchronisers test_sync and mode8_sync. rst_n is asserted and released at any time:
 # reset_sync retimes its release for the clk domain, and in the fire domain a release close to
 # a fire edge can leave fire_gray at any value, which costs nothing because only differences
 # of the count are given out and the window that follows a reset never is. Neither input has a
 # clock edge to meet, so each gets a bound of a tenth of the clk period from the pin and no
 # hold check.
-set_input_delay 0 -clock clk [get_ports {test rst_n}]
+set_input_delay 0 -clock clk [get_ports {test mode8 rst_n}]
 set_input_delay 0 -clock fire -add_delay [get_ports rst_n]
-set_max_delay 25 -ignore_clock_latency -from [get_ports {test rst_n}]
-set_false_path -hold -from [get_ports {test rst_n}]
+set_max_delay 25 -ignore_clock_latency -from [get_ports {test mode8 rst_n}]
+set_false_path -hold -from [get_ports {test mode8 rst_n}]
 
-# The logic that reads code, valid and test_en samples them on the next rising edge of clk.
+# The logic that reads code, valid, test_en and mode8_en samples them on the next rising edge of clk.
 # We leave it 50 ns of the period for its wiring and setup, and no hold time.
-set_output_delay -clock clk -max 50 [get_ports {code[*] valid test_en}]
-set_output_delay -clock clk -min 0 [get_ports {code[*] valid test_en}]
+set_output_delay -clock clk -max 50 [get_ports {code[*] valid test_en mode8_en}]
+set_output_delay -clock clk -min 0 [get_ports {code[*] valid test_en mode8_en}]
 
 # clock gates
 # clk_mid, clk_sync and clk_end are each an OR of clk and an inverted enable, launched by rising

@@ -1,5 +1,5 @@
 # Routed counter's power at the typical corner with the activity of a conversion at 7.5 uA:
-# clk at 4 MHz, fire at 3.75 MHz (60 pulses a 16 us window), rst_n and test still.
+# clk at 4 MHz, fire at 3.75 MHz (60 pulses a 16 us window), rst_n still, test and mode8 low.
 # The activity of every pin comes from a simulation of the routed netlist itself (power_tb.sv
 # in Icarus, four whole windows): propagation from the inputs alone gives a register's output
 # no activity at all, and a gated clock none either.

@@ -1,6 +1,6 @@
 // Activity of a conversion for the counter's power report: the routed netlist in Icarus, with
 // clk at 4 MHz and fire at 3.75 MHz (a 266.667 ns period, high 136 ns, as in power.tcl), rst_n
-// and test still. After the reset and the first windows, every pin of every cell is dumped for
+// still, test and mode8 low (the 6-bit mode of the specification). After the reset and the first windows, every pin of every cell is dumped for
 // four whole windows (64 us, 256 clk cycles and 240 fire pulses), which power.tcl reads with
 // read_vcd. Each valid code in the dump must be 60, the pulses of a 16 us window; the last line
 // is "power_tb: N codes, M failures".
@@ -17,19 +17,23 @@ module power_tb;
   logic       clk = 1'b1;  // rising edges at whole multiples of 250 ns
   logic       rst_n = 1'b0;
   logic       test = 1'b0;
+  logic       mode8 = 1'b0;
   logic       fire = 1'b0;
-  wire  [9:0] code;
+  wire [11:0] code;
   wire        valid;
   wire        test_en;
+  wire        mode8_en;
 
   orcip_counter dut (
       .clk(clk),
       .rst_n(rst_n),
       .test(test),
+      .mode8(mode8),
       .fire(fire),
       .code(code),
       .valid(valid),
-      .test_en(test_en)
+      .test_en(test_en),
+      .mode8_en(mode8_en)
   );
 
   always #(ClkPeriod / 2.0) clk = ~clk;
@@ -49,9 +53,10 @@ module power_tb;
   always @(posedge clk) begin
     if (dumping && valid === 1'b1) begin
       codes++;
-      if (code !== 10'd60) begin
+      if (code !== 12'd60 || test_en !== 1'b0 || mode8_en !== 1'b0) begin
         failures++;
-        $display("FAIL at %t: code %0d, 60 expected", $time, code);
+        $display("FAIL at %t: code %0d, test_en %b, mode8_en %b; 60 in the 6-bit mode expected",
+                 $time, code, test_en, mode8_en);
       end
     end
     if (dumping && (valid !== 1'b0 && valid !== 1'b1)) begin
