@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""The counter through the stock OpenROAD flow on ihp-sg13g2, then its slack at each corner and its route violations."""
+"""The counter through the stock OpenROAD flow on ihp-sg13g2, then its slack at each corner and its route violations.
+
+Each corner's session (flow/corner_sta.tcl) also writes paths_CORNER.rpt, whose sections between
+"orcip begin NAME" and "orcip end NAME" lines must all be there and all be empty: slew,
+capacitance and fanout violators, unconstrained endpoints, the other setup checks and the nets
+without parasitics. A missing or garbled section, or any entry in one, stops the bench with a
+non-zero exit, so that no slack is printed from a corner that was not timed in full."""
 
 import math
 import os
@@ -33,6 +39,23 @@ UNROUTED_LINE = re.compile(r"^orcip unrouted_nets (\S+)\s*$")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTE_DONE = "[INFO DRT-0198] Complete detail routing."
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$")
+
+# sections of paths_CORNER.rpt: the violator sections end with OpenSTA's own count
+VIOLATOR_SECTIONS = ("max_slew", "max_capacitance", "max_fanout")
+CHECK_SECTIONS = ("unconstrained_endpoints", "check_setup")
+REPORT_SECTIONS = VIOLATOR_SECTIONS + CHECK_SECTIONS + ("unannotated",)
+SECTION_MARK = re.compile(r"^orcip (begin|end) (\S+)(?: (\d+))?\s*$")
+# report_check_types -violators: a title, a heading, a rule, then one row a violator
+VIOLATOR_TITLE = re.compile(r"^max (slew|capacitance|fanout)\s*$")
+VIOLATOR_HEADING = re.compile(r"^Pin\s+Limit\s+(Slew|Cap|Fanout)\s+Slack\s*$")
+# (OpenSTA leaves a fanout slack of -1 blank)
+VIOLATOR_ROW = re.compile(r"^(\S+)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)? \(VIOLATED\)\s*$")
+RULE = re.compile(r"^-{10,}\s*$")
+# check_setup -verbose: a warning with its count, then the objects indented
+CHECK_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.?\s*$")
+# report_parasitic_annotation -report_unannotated: two counts, each followed by its drivers
+ANNOTATION_COUNT = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.\s*$")
+SHOWN_ENTRIES = 10
 
 
 class FlowError(Exception):
@@ -165,6 +188,137 @@ def total_power_w(text):
     return total
 
 
+def report_sections(text):
+    """The bodies of the sections of a paths_CORNER.rpt, {name: ([(line number, line)], count)}.
+
+    Every section of REPORT_SECTIONS must be there once, opened and closed in turn; the end mark of
+    a violator section carries a count, the others none. Text outside the sections (the paths in
+    full) is not read."""
+    sections = {}
+    current, body = None, []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("orcip"):
+            if current is not None:
+                body.append((number, line))
+            continue
+        mark = SECTION_MARK.match(line)
+        if not mark:
+            raise FlowError(f"line {number} of the path report is not a section mark: {line.strip()[:80]}")
+        kind, name, count = mark.groups()
+        if name not in REPORT_SECTIONS:
+            raise FlowError(f"line {number} of the path report marks an unknown section {name}")
+        if kind == "begin":
+            if current is not None:
+                raise FlowError(f"line {number}: section {name} begins inside section {current}")
+            if name in sections:
+                raise FlowError(f"line {number}: section {name} appears twice")
+            if count is not None:
+                raise FlowError(f"line {number}: the beginning of section {name} carries a count")
+            current, body = name, []
+            continue
+        if current != name:
+            raise FlowError(f"line {number}: section {name} ends where {current or 'no section'} is open")
+        if (count is None) == (name in VIOLATOR_SECTIONS):
+            raise FlowError(f"line {number}: the end of section {name} "
+                            f"{'lacks its count' if count is None else 'carries a count'}")
+        sections[name] = (body, None if count is None else int(count))
+        current = None
+    if current is not None:
+        raise FlowError(f"section {current} of the path report has no end: the report is cut")
+    missing = [name for name in REPORT_SECTIONS if name not in sections]
+    if missing:
+        raise FlowError(f"the path report lacks the section{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
+    return sections
+
+
+def violator_entries(name, body, count):
+    """Rows of report_check_types -violators; their number must be OpenSTA's count."""
+    entries = []
+    for number, line in body:
+        if not line.strip() or VIOLATOR_TITLE.match(line) or VIOLATOR_HEADING.match(line) or RULE.match(line):
+            continue
+        row = VIOLATOR_ROW.match(line)
+        if not row:
+            raise FlowError(f"line {number} of section {name} is not a violator row: {line.strip()[:80]}")
+        pin, limit, value, slack = row.groups()
+        entries.append(f"{name}: {pin} at {value}, limit {limit}")
+    if len(entries) != count:
+        raise FlowError(f"section {name} lists {len(entries)} violators where OpenSTA counts {count}")
+    return entries
+
+
+def check_entries(name, body):
+    """Findings of check_setup -verbose: each warning is one, with the objects listed under it."""
+    findings = []  # [heading, [objects]]
+    for number, line in body:
+        if not line.strip():
+            continue
+        warning = CHECK_WARNING.match(line)
+        if warning:
+            findings.append([f"{warning.group(1)} {warning.group(2)}", []])
+        elif line.startswith(" ") and findings:
+            findings[-1][1].append(line.strip())
+        elif line.startswith(" "):
+            raise FlowError(f"line {number} of section {name} lists an object under no warning: {line.strip()[:80]}")
+        else:
+            # a finding in a form not known here still counts
+            findings.append([line.strip()[:80], []])
+    return [f"{name}: {heading}" + (f" ({', '.join(objects)})" if objects else "")
+            for heading, objects in findings]
+
+
+def annotation_entries(body):
+    """Drivers without parasitics: both counts once, each with as many drivers listed under it."""
+    counts, listed, kind = {}, {}, None
+    for number, line in body:
+        if not line.strip():
+            continue
+        found = ANNOTATION_COUNT.match(line)
+        if found:
+            kind = found.group(2)
+            if kind in counts:
+                raise FlowError(f"line {number}: the {kind} drivers are counted twice")
+            counts[kind] = int(found.group(1))
+            listed[kind] = []
+        elif line.startswith(" ") and kind is not None:
+            listed[kind].append(line.strip())
+        else:
+            raise FlowError(f"line {number} of section unannotated is not read: {line.strip()[:80]}")
+    entries = []
+    for kind in ("unannotated", "partially unannotated"):
+        if kind not in counts:
+            raise FlowError(f"section unannotated has no count of {kind} drivers")
+        if len(listed[kind]) != counts[kind]:
+            raise FlowError(f"section unannotated lists {len(listed[kind])} {kind} drivers, "
+                            f"where it counts {counts[kind]}")
+        entries += [f"unannotated: {driver} ({kind})" for driver in listed[kind]]
+    return entries
+
+
+def report_entries(text):
+    """Every entry of a paths_CORNER.rpt's sections, {section: [entry, ...]}; a garbled report raises."""
+    sections = report_sections(text)
+    entries = {}
+    for name, (body, count) in sections.items():
+        if name in VIOLATOR_SECTIONS:
+            entries[name] = violator_entries(name, body, count)
+        elif name in CHECK_SECTIONS:
+            entries[name] = check_entries(name, body)
+        else:
+            entries[name] = annotation_entries(body)
+    return entries
+
+
+def check_path_report(text, corner):
+    """Raises unless every section of the corner's path report is there and empty."""
+    by_section = report_entries(text)
+    found = [name for name in REPORT_SECTIONS if by_section[name]]
+    if found:
+        counts = ", ".join(f"{name} {len(by_section[name])}" for name in found)
+        shown = "; ".join(by_section[name][0][:160] for name in found)
+        raise FlowError(f"paths_{corner}.rpt has entries ({counts}), the first of each: {shown}")
+
+
 def require_tools():
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
@@ -231,6 +385,10 @@ def main():
         unrouted = set()
         for corner in CORNER_LIBS:
             text = corner_session(work, results, corner)
+            try:
+                check_path_report(read_text(os.path.join(work, f"paths_{corner}.rpt")), corner)
+            except FlowError as error:
+                raise FlowError(f"{corner} corner: {error}") from None
             figures[f"setup_slack_{corner}_ns"], figures[f"hold_slack_{corner}_ns"] = corner_slacks(text)
             unrouted.add(unrouted_nets(text))
         if len(unrouted) != 1:

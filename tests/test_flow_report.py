@@ -159,3 +159,90 @@ def test_bad_power_report_fails(change):
         text = text + total + "\n"
     with pytest.raises(bench.FlowError):
         bench.total_power_w(text)
+
+
+# the sections of paths_CORNER.rpt (R22)
+# paths_good.rpt is the slow corner's report of the routed counter, abridged to its first path and
+# its sections. paths_failing.rpt is flow/corner_sta.tcl on the same layout with the limits
+# tightened (max transition 0.53 ns, capacitance 0.053 pF, fanout 6), an output delay on code[1]
+# alone and the parasitics of two nets left out of the SPEF, abridged alike. paths_garbled.rpt is
+# the good report cut in the middle of its last section, as a write that stopped.
+
+def test_good_path_report_passes():
+    entries = bench.report_entries(case("paths_good.rpt"))
+    assert set(entries) == set(bench.REPORT_SECTIONS)
+    assert all(not found for found in entries.values())
+    bench.check_path_report(case("paths_good.rpt"), "slow")
+
+
+def test_failing_path_report_fails_with_every_section():
+    entries = bench.report_entries(case("paths_failing.rpt"))
+    assert {name: len(found) for name, found in entries.items()} == {
+        "max_slew": 9, "max_capacitance": 2, "max_fanout": 70,
+        "unconstrained_endpoints": 1, "check_setup": 1, "unannotated": 2}
+    assert "code[0]" in entries["unconstrained_endpoints"][0]
+    assert "code[1]" not in entries["unconstrained_endpoints"][0].replace("code[10]", "").replace("code[11]", "")
+    with pytest.raises(bench.FlowError, match="max_slew 9"):
+        bench.check_path_report(case("paths_failing.rpt"), "slow")
+
+
+def failing_section_alone(name):
+    """The good report with one section taken from the failing one."""
+    good, failing = case("paths_good.rpt"), case("paths_failing.rpt")
+
+    def section(text):
+        start = text.index(f"orcip begin {name}\n")
+        end = text.index(f"orcip end {name}", start)
+        return text[start:text.index("\n", end) + 1]
+
+    return good.replace(section(good), section(failing))
+
+
+@pytest.mark.parametrize("name", bench.REPORT_SECTIONS)
+def test_an_entry_in_any_one_section_fails(name):
+    text = failing_section_alone(name)
+    entries = bench.report_entries(text)
+    assert [section for section, found in entries.items() if found] == [name]
+    with pytest.raises(bench.FlowError, match=name):
+        bench.check_path_report(text, "fast")
+
+
+def test_garbled_path_report_fails():
+    with pytest.raises(bench.FlowError, match="cut"):
+        bench.check_path_report(case("paths_garbled.rpt"), "slow")
+
+
+@pytest.mark.parametrize("name", bench.REPORT_SECTIONS)
+def test_missing_section_fails(name):
+    good = case("paths_good.rpt")
+    start = good.index(f"orcip begin {name}\n")
+    end = good.index("\n", good.index(f"orcip end {name}", start)) + 1
+    with pytest.raises(bench.FlowError, match=f"lacks the section {name}"):
+        bench.check_path_report(good[:start] + good[end:], "slow")
+
+
+def test_empty_path_report_fails():
+    with pytest.raises(bench.FlowError, match="lacks the sections"):
+        bench.check_path_report(case("paths_good.rpt").split("orcip begin")[0], "slow")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("orcip end max_slew 9", "orcip end max_slew 8"),       # rows and OpenSTA's count disagree
+    ("orcip end max_slew 9", "orcip end max_slew"),         # the count is gone
+    ("orcip end unannotated", "orcip end unannotated 0"),   # a count where none belongs
+    ("Found 2 unannotated", "Found 3 unannotated"),         # drivers listed and counted disagree
+    ("0.5434   -0.0134 (VIOLATED)", "0.5434   -0.0134 (VIOLATE"),  # a row cut short
+    ("orcip begin max_fanout", "orcip begin max_fan"),      # an unknown section
+    ("orcip end max_capacitance 2\n", ""),                  # a section left open
+])
+def test_garbled_section_fails(old, new):
+    text = case("paths_failing.rpt")
+    assert old in text
+    with pytest.raises(bench.FlowError):
+        bench.report_entries(text.replace(old, new, 1))
+
+
+def test_section_twice_fails():
+    good = case("paths_good.rpt")
+    with pytest.raises(bench.FlowError, match="twice"):
+        bench.report_entries(good + "orcip begin max_slew\norcip end max_slew 0\n")
