@@ -11,6 +11,8 @@ import logic_bench  # noqa: E402
 import orcip_measure as measure  # noqa: E402
 
 UNRESET_PATCH = os.path.join(ROOT, "tests", "cases", "logic", "counter_test_en_unreset.patch")
+# the planted fault of signoff/orcip.toml that the row logic_bench must catch
+WINDOW_FAULT = os.path.join(ROOT, "tests", "faults", "window_one_short.patch")
 
 
 def test_figure_known_answer():
@@ -58,6 +60,16 @@ def test_reset_test_counts_a_register_left_without_reset(tmp_path):
     shutil.copy(logic_bench.COUNTER, copy)
     subprocess.run(["patch", "-s", "-p1", "-i", UNRESET_PATCH], cwd=tmp_path, check=True)
     assert logic_bench.reset_unknowns(str(tmp_path), str(copy)) > 0
+
+
+def test_planted_window_fault_applies_and_fails_the_bench(tmp_path):
+    copy = tmp_path / "rtl" / "orcip_counter.sv"
+    copy.parent.mkdir()
+    shutil.copy(logic_bench.COUNTER, copy)
+    subprocess.run(["patch", "-s", "-p1", "--dry-run", "-i", WINDOW_FAULT], cwd=tmp_path, check=True)
+    subprocess.run(["patch", "-s", "-p1", "-i", WINDOW_FAULT], cwd=tmp_path, check=True)
+    assert "12'd62" in copy.read_text()
+    assert logic_bench.logic_failures(str(tmp_path), str(copy)) > 0
 
 
 def test_a_failed_compile_or_run_gives_no_figure(tmp_path):
