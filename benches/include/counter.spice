@@ -1,6 +1,7 @@
 * Orcip window counter in Icarus, with its bridges
-* Needs conditions.spice before it: the mode8 input follows the net mode8_static, which
-* conditions.spice sets from its parameter mode8 (0 the 6-bit mode, 1 the 8-bit mode).
+* The mode8 input follows the net mode8_static through 100 Ohm. The including bench defines the
+* parameter mode8 and the source vmode8_static on that net (conditions.spice does: 0 the 6-bit
+* mode, 1 the 8-bit mode); this file defines neither.
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
 rclk clk_src clk 100
 vtest test_src 0 0
