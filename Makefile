@@ -26,8 +26,8 @@ build/rtl/orcip_counter.vvp: rtl/orcip_counter.sv
 # the drawn blocks: one KLayout script a block, each writing its GDS and its PNG
 layout: $(LAYOUTS)
 
-# the packet's script reads its device list from the schematic, so each GDS follows both
-build/gds/%.gds: layout/%.py layout/sg13g2.py spice/%.spice
+# each script holds its own placement and wire tables and reads no schematic
+build/gds/%.gds: layout/%.py layout/sg13g2.py
 	$(KLAYOUT) $<
 
 # Magic's netlist of each drawn block with the fingers of each transistor merged, which the

@@ -2,19 +2,19 @@ packet: charge, width dependence, SUM step and injection with the integrator at 
 
 * Seven transient runs, each at the period that balances its packet against 7.5 uA, each
 * measured over packets 3 to 5:
-*   1    code 8, VRST 0.55 V: Q(code 8), and from it the code that trims this corner's packet
-*        to 2 pC, computed as scripts/gain_trim.py does
-*   2, 3 code 15 (the largest fall current) at Tp and at 0.8 Tp
+*   1    code 32, VRST 0.55 V: Q(code 32), and from it the code that trims this corner's packet
+*        to 2 pC; the packet holds 168 + code quarter units (10 fF steps)
+*   2, 3 code 63 (the largest fall current) at Tp and at 0.8 Tp
 *   4, 5 the trim code at Tp and at 0.8 Tp; run 4 also gives SUM's rest level
 *   6, 7 the trim code at Tp with VRST at SUM's rest level of run 4, at VREF 1.00 V and 0.90 V,
 *        with reltol 1e-5 and a 0.1 ns step
 * Figures (charges are a packet):
-*   q8_pc, trim_code         run 1's charge, and the code that it asks for
-*   q_pc_c15, q_pc_trim      charge at Tp, code 15 and the trim code (runs 2 and 4)
-*   q_width_pct(_c15, _trim) |Q(Tp) - Q(0.8 Tp)| / Q(Tp) in %; q_width_pct is the larger (row packet_width)
-*   sum_step_mv(_c15, _trim) largest |V(SUM) - V(VCM)| while packets are taken; sum_step_mv is the larger
+*   q32_pc, trim_code        run 1's charge, and the code that it asks for
+*   q_pc_c63, q_pc_trim      charge at Tp, code 63 and the trim code (runs 2 and 4)
+*   q_width_pct(_c63, _trim) |Q(Tp) - Q(0.8 Tp)| / Q(Tp) in %; q_width_pct is the larger (row packet_width)
+*   sum_step_mv(_c63, _trim) largest |V(SUM) - V(VCM)| while packets are taken; sum_step_mv is the larger
 *                            (row packet_sum_step)
-*   out_low_v(_c15, _trim), out_peak_v   OUT's lowest and highest levels
+*   out_low_v(_c63, _trim), out_peak_v   OUT's lowest and highest levels
 *   q_sensor_fc              charge lost through the sensor's 1 MOhm while SUM moves
 *   pkt_power_uw             power from VDD (the packet's VDD pin), average over the packets
 *   sum_rest_mv              V(SUM) - V(VRST) at rest in run 4, over the 10 ns before a FIRE edge:
@@ -39,7 +39,9 @@ packet: charge, width dependence, SUM step and injection with the integrator at 
 .param tb0 = 0
 .param tb1 = 0
 .param tb2 = 0
-.param tb3 = 1
+.param tb3 = 0
+.param tb4 = 0
+.param tb5 = 1
 
 vdd vdd 0 {vdd}
 vpvdd vdd pvdd 0
@@ -57,6 +59,8 @@ vt0 trim0 0 {vdd*tb0}
 vt1 trim1 0 {vdd*tb1}
 vt2 trim2 0 {vdd*tb2}
 vt3 trim3 0 {vdd*tb3}
+vt4 trim4 0 {vdd*tb4}
+vt5 trim5 0 {vdd*tb5}
 
 * one 1 uA into each IB
 iibi vdd ibi 1u
@@ -80,7 +84,7 @@ shold out sum hold 0 swhold
 
 xint vdd 0 ibi vcm sum out out orcip_integrator
 vpsum sum psum 0
-xpkt pvdd 0 ibp fire vref vrst psum trim0 trim1 trim2 trim3 orcip_packet
+xpkt pvdd 0 ibp fire vref vrst psum trim0 trim1 trim2 trim3 trim4 trim5 orcip_packet
 
 .save v(sum) v(vcm) v(vrst) v(out) v(vdd) i(vpsum) i(vpvdd)
 
@@ -90,13 +94,15 @@ let per = 2e-12/7.5e-6
 let t1 = 20e-9 + per
 let t2 = t1 + 2*per
 let tstop = t2 + 10e-9
-let q8_pc = 0
+let q32_pc = 0
 let trim_code = 0
 let c = 0
 let b0 = 0
 let b1 = 0
 let b2 = 0
 let b3 = 0
+let b4 = 0
+let b5 = 0
 let codes = vector(2)
 let qt = vector(2)
 let qw = vector(2)
@@ -115,28 +121,30 @@ let sum_rest_null_mv = 0
 let q_switch_fc = 0
 let q_offset_fc = 0
 
-* Q(code 8) from packets 2 and 3 at the period of 2 pC, and the code it asks for
+* Q(code 32) from packets 2 and 3 at the period of 2 pC, and the code it asks for
 tran 0.2n $&tstop
 meas tran q0 integ i(vpsum) from=$&t1 to=$&t2
-let q8_pc = q0/2*1e12
-let trim_code = floor(50*2/q8_pc - 42 + 0.5)
-if trim_code > 15
-  let trim_code = 15
+let q32_pc = q0/2*1e12
+let trim_code = floor(200*2/q32_pc - 168 + 0.5)
+if trim_code > 63
+  let trim_code = 63
 end
 if trim_code < 0
   let trim_code = 0
 end
-let codes[0] = 15
+let codes[0] = 63
 let codes[1] = trim_code
 
-* per code (0: code 15, 1: trim code): charge at Tp and 0.8 Tp over packets 3 to 5
+* per code (0: code 63, 1: trim code): charge at Tp and 0.8 Tp over packets 3 to 5
 foreach k 0 1
   let c = codes[$k]
-  let b3 = floor(c/8)
-  let b2 = floor((c - 8*b3)/4)
-  let b1 = floor((c - 8*b3 - 4*b2)/2)
-  let b0 = c - 8*b3 - 4*b2 - 2*b1
-  let per = q8_pc*1e-12*(42 + c)/50/7.5e-6
+  let b5 = floor(c/32)
+  let b4 = floor((c - 32*b5)/16)
+  let b3 = floor((c - 32*b5 - 16*b4)/8)
+  let b2 = floor((c - 32*b5 - 16*b4 - 8*b3)/4)
+  let b1 = floor((c - 32*b5 - 16*b4 - 8*b3 - 4*b2)/2)
+  let b0 = c - 32*b5 - 16*b4 - 8*b3 - 4*b2 - 2*b1
+  let per = q32_pc*1e-12*(168 + c)/200/7.5e-6
   let t1 = 20e-9 + 2*per
   let t2 = t1 + 3*per
   let tstop = t2 + 10e-9
@@ -144,6 +152,8 @@ foreach k 0 1
   alterparam tb1 = $&b1
   alterparam tb2 = $&b2
   alterparam tb3 = $&b3
+  alterparam tb4 = $&b4
+  alterparam tb5 = $&b5
   alterparam per = $&per
   alterparam tp = 140n
   reset
@@ -211,10 +221,10 @@ let q_inject_fc = 1e3*(qt[1] - c_ref_pf*1.0)
 let q_switch_fc = 1e3*(q_null_pc - c_ref_pf*1.0)
 let q_offset_fc = q_inject_fc - q_switch_fc
 
-let q_pc_c15 = qt[0]
-let q_width_pct_c15 = qw[0]
-let sum_step_mv_c15 = step[0]
-let out_low_v_c15 = olow[0]
+let q_pc_c63 = qt[0]
+let q_width_pct_c63 = qw[0]
+let sum_step_mv_c63 = step[0]
+let out_low_v_c63 = olow[0]
 let q_pc_trim = qt[1]
 let q_width_pct_trim = qw[1]
 let sum_step_mv_trim = step[1]
@@ -225,7 +235,7 @@ let out_low_v = vecmin(olow)
 let out_peak_v = vecmax(opeak)
 let q_sensor_fc = vecmax(qsens)
 let pkt_power_uw = vecmax(pwr)
-print q8_pc trim_code q_pc_c15 q_width_pct_c15 sum_step_mv_c15 out_low_v_c15
+print q32_pc trim_code q_pc_c63 q_width_pct_c63 sum_step_mv_c63 out_low_v_c63
 print q_pc_trim q_width_pct_trim sum_step_mv_trim out_low_v_trim
 print q_width_pct sum_step_mv out_low_v out_peak_v q_sensor_fc pkt_power_uw
 print c_ref_pf q_inject_fc sum_rest_mv q_switch_fc q_offset_fc sum_rest_null_mv

@@ -1,26 +1,39 @@
-"""Orcip packet: 57 + 42 dummy cap_cmim units in one array, and the switches, fall devices and
-delay logic of spice/orcip_packet.spice in two rows below it.
+"""Orcip packet (spice/orcip_packet.spice) in layout: 59 reference units and 4 dummies in a 9 x 7
+array inside a ring of 36 dummies, and the switches, fall devices and delay logic in two rows
+below it. Everything this script draws comes from the tables below, written by hand: it reads
+no schematic and runs no router. LVS holds the tables to the schematic.
 
-Array (11 x 9 units on a 7 um pitch): the 9 x 7 inside holds the 57 units and 6 dummies, a
-ring of 36 dummies goes around it. Trim groups sit symmetrically about the centre: group 1 at
-the centre, group 2 beside it, group 4 on the diagonals, group 8 about the centre column and
-row; the base group fills the rest. Top plates (TopMetal1) are joined by one strap a row and
-one down the centre column, and leave on TopMetal2. Each unit drops two Via4 from its bottom
-plate (Metal5) onto its group's Metal4 track under the row (only the groups a row holds have
-a track there); the dummies' plates are both on VSS, through the Metal5 band around the array.
+Floor plan, bottom to top: channel C (NMOS sources and drains), the NMOS row, channel Bn (NMOS
+gates), channel Bp (PMOS gates), the PMOS row, channel A (PMOS sources and drains), channel D
+(the delay capacitors' top plates), the delay capacitors, the unit array.
 
-Devices (read from the schematic, flattened): NMOS in one row, PMOS in one row, each gate's
-NMOS and PMOS starting at the same x, in the order the signals run; the PMOS row has one
-NWell a run of devices on one well net. Source strips join on Metal2 and drain strips on
-Metal1 beside the device, and each drops one Metal2 stub to a Metal3 track of its net in the
-channel beside the row; gates go to the two channels between the rows. Nets whose spans do not
-overlap share a track. A net in two or more channels has one Metal4 column near its middle
-terminal; TOP, VSS and the bottom plates have theirs left of the rows (TOP nearest, VSS as a
-shield beside it), going up to the array. The delay capacitors sit above the PMOS channel.
+Rows (SLICES): each slice's NMOS and PMOS start at the same x, left to right: the two TOP
+switches nearest TOP's column, the base group, the trim groups from 8 units down to 10 fF, then
+the logic in the order its signals run. A substrate tie at least every 12 um of the NMOS row
+(LU.b: 20 um), and ties under a
+channel longer than that; one NWell a run of PMOS on one body net, with an ntap1 every 12 um of it.
+
+Wires: NMOS source strips join on a Metal2 bar and drain strips on a Metal1 bar beside the
+device; each drops one Metal2 stub to its net's Metal3 track in its channel (TRACKS: one net a
+track unless the table puts two whose spans lie apart on one). A net in two channels, or one
+that goes up to the array, has one Metal4 column (COLUMNS): left of the rows for TOP, VSS and
+the bottom plates, elsewhere beside a terminal named in the table.
+
+TOP, the node that every error charge reaches, is shielded all the way: its Metal3 tracks in C
+and A have a VSS track on either side over their whole length, its Metal4 column has a VSS
+column on either side up to the array, no other net's column stands within its tracks' span,
+and it crosses to the array's top plates on TopMetal2 above the Metal5 band of the dummy ring.
+
+Array (11 x 9 units on a 7 um pitch): the 9 x 7 inside holds 42 base units, the trim groups of
+1, 2, 4 and 8 units about the centre (common centroid), the 10 fF and 20 fF units of the two
+lowest bits in the middle row's end slots, and 4 dummies in the inner corners. Top plates
+(TopMetal1) are joined by one strap a row and one down the centre column. Each unit drops two
+Via4 from its bottom plate (Metal5) onto its group's Metal4 track under its row (a row has a
+track only for the groups it holds); the dummies' plates are both on VSS, through the Metal5
+band around the array.
 """
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -29,48 +42,168 @@ import sg13g2  # noqa: E402
 NAME = "orcip_packet"
 PITCH = 7.0            # unit pitch: 0.69 um between Metal5 plates, 1.96 um between TopMetal1 plates
 TRACK = 0.7            # Metal3 track pitch: 0.29 wide, 0.41 apart, for less coupling
-COLUMN = 2.0           # step of the search for a free Metal4 column x
-WIDE = 2.0             # column pitch of the long bottom-plate and top-plate columns
 GAP = 0.6              # between devices in a row
 TAP_EVERY = 12.0       # a substrate tie at least this often along the NMOS row (LU.b: 20 um)
 
+# ---- devices: (name, w, l, ng, drain, gate, source, body), sizes in um ---------------------
+# slices left to right: (name, NMOS, PMOS)
+SLICES = [
+    ("rest switch", [("xsrn", 20, 0.13, 8, "TOP", "rston", "VRST", "VSS")],
+                    [("xsrp", 30, 0.13, 12, "TOP", "rstoff", "VRST", "VRST")]),
+    ("sum switch", [("xssn", 20, 0.13, 8, "TOP", "sumon", "SUM", "VSS")],
+                   [("xssp", 19.2, 0.13, 8, "TOP", "sumoff", "SUM", "VRST")]),
+    ("base group", [("xnfb", 0.4, 0.6, 1, "botb", "b", "VSS", "VSS"),
+                    ("xnlb", 0.5, 0.13, 1, "botb", "snap", "VSS", "VSS")],
+                   [("xpb", 48, 0.13, 24, "botb", "b", "VREF", "VDD")]),
+    ("group 5", [("xnf5", 0.15, 1.3, 1, "bot5", "b", "sel5", "VSS"),
+                 ("xnl5", 0.3, 0.13, 1, "bot5", "snap", "sel5", "VSS"),
+                 ("xnt5", 0.5, 0.13, 1, "sel5", "TRIM5", "VSS", "VSS")],
+                [("xpt5", 9, 0.13, 6, "bot5", "b", "VREF", "VDD"),
+                 ("xph5", 9, 0.13, 6, "bot5", "TRIM5", "VREF", "VDD")]),
+    ("group 4", [("xnf4", 0.15, 2.69, 1, "bot4", "b", "sel4", "VSS"),
+                 ("xnl4", 0.15, 0.13, 1, "bot4", "snap", "sel4", "VSS"),
+                 ("xnt4", 0.5, 0.13, 1, "sel4", "TRIM4", "VSS", "VSS")],
+                [("xpt4", 4.5, 0.13, 3, "bot4", "b", "VREF", "VDD"),
+                 ("xph4", 4.5, 0.13, 3, "bot4", "TRIM4", "VREF", "VDD")]),
+    ("group 3", [("xnf3", 0.15, 5.47, 1, "bot3", "b", "sel3", "VSS"),
+                 ("xnl3", 0.15, 0.13, 1, "bot3", "snap", "sel3", "VSS"),
+                 ("xnt3", 0.5, 0.13, 1, "sel3", "TRIM3", "VSS", "VSS")],
+                [("xpt3", 2.4, 0.13, 2, "bot3", "b", "VREF", "VDD"),
+                 ("xph3", 2.4, 0.13, 2, "bot3", "TRIM3", "VREF", "VDD")]),
+    ("group 2", [("xnf2", 0.15, 11, 1, "bot2", "b", "sel2", "VSS"),
+                 ("xnl2", 0.15, 0.13, 1, "bot2", "snap", "sel2", "VSS"),
+                 ("xnt2", 0.5, 0.13, 1, "sel2", "TRIM2", "VSS", "VSS")],
+                [("xpt2", 1.2, 0.13, 1, "bot2", "b", "VREF", "VDD"),
+                 ("xph2", 1.2, 0.13, 1, "bot2", "TRIM2", "VREF", "VDD")]),
+    ("group 1", [("xnl1", 0.15, 0.13, 1, "bot1", "snap", "sel1", "VSS"),
+                 ("xnt1", 0.3, 0.13, 1, "sel1", "TRIM1", "VSS", "VSS"),
+                 ("xnf1", 0.15, 22, 1, "bot1", "b", "sel1", "VSS")],
+                [("xpt1", 0.6, 0.13, 1, "bot1", "b", "VREF", "VDD"),
+                 ("xph1", 0.6, 0.13, 1, "bot1", "TRIM1", "VREF", "VDD")]),
+    ("group 0", [("xnl0", 0.15, 0.13, 1, "bot0", "snap", "sel0", "VSS"),
+                 ("xnt0", 0.3, 0.13, 1, "sel0", "TRIM0", "VSS", "VSS"),
+                 ("xnf0", 0.15, 44, 1, "bot0", "b", "sel0", "VSS")],
+                [("xpt0", 0.3, 0.13, 1, "bot0", "b", "VREF", "VDD"),
+                 ("xph0", 0.3, 0.13, 1, "bot0", "TRIM0", "VREF", "VDD")]),
+    ("bias", [("xmb", 1, 1, 1, "IB", "IB", "VSS", "VSS")], []),
+    ("xif1", [("xif1n", 0.3, 0.13, 1, "firen", "FIRE", "VSS", "VSS")],
+             [("xif1p", 0.6, 0.13, 1, "firen", "FIRE", "VDD", "VDD")]),
+    ("xif2", [("xif2n", 0.3, 0.13, 1, "x", "firen", "VSS", "VSS")],
+             [("xif2p", 0.6, 0.13, 1, "x", "firen", "VDD", "VDD")]),
+    ("delay s1", [("d1s1n", 0.3, 0.13, 1, "d_n1", "x", "d_m1", "VSS"),
+                  ("d1s1s", 8, 1, 8, "d_m1", "IB", "VSS", "VSS")],
+                 [("d1s1p", 0.3, 0.13, 1, "d_n1", "x", "VDD", "VDD")]),
+    ("delay i1", [("d1i1n", 0.15, 0.4, 1, "d_n2", "d_n1", "VSS", "VSS")],
+                 [("d1i1p", 0.3, 0.4, 1, "d_n2", "d_n1", "VDD", "VDD")]),
+    ("delay i2", [("d1i2n", 0.3, 0.13, 1, "d_n3", "d_n2", "VSS", "VSS")],
+                 [("d1i2p", 0.6, 0.13, 1, "d_n3", "d_n2", "VDD", "VDD")]),
+    ("delay s2", [("d1s2n", 0.3, 0.13, 1, "d_n4", "d_n3", "d_m2", "VSS"),
+                  ("d1s2s", 8, 1, 8, "d_m2", "IB", "VSS", "VSS")],
+                 [("d1s2p", 0.3, 0.13, 1, "d_n4", "d_n3", "VDD", "VDD")]),
+    ("delay i3", [("d1i3n", 0.15, 0.4, 1, "d_n5", "d_n4", "VSS", "VSS")],
+                 [("d1i3p", 0.3, 0.4, 1, "d_n5", "d_n4", "VDD", "VDD")]),
+    ("delay i4", [("d1i4n", 0.3, 0.13, 1, "y", "d_n5", "VSS", "VSS")],
+                 [("d1i4p", 0.6, 0.13, 1, "y", "d_n5", "VDD", "VDD")]),
+    ("xg1", [("g1na", 0.3, 0.13, 1, "rstpre", "x", "VSS", "VSS"),
+             ("g1nb", 0.3, 0.13, 1, "rstpre", "y", "VSS", "VSS")],
+            [("g1pa", 1.2, 0.13, 1, "g1_m", "x", "VDD", "VDD"),
+             ("g1pb", 1.2, 0.13, 1, "rstpre", "y", "g1_m", "VDD")]),
+    ("xg2", [("g2n", 1, 0.13, 1, "rstoff", "rstpre", "VSS", "VSS")],
+            [("g2p", 2, 0.13, 2, "rstoff", "rstpre", "VDD", "VDD")]),
+    ("xg3", [("g3n", 1, 0.13, 1, "rston", "rstoff", "VSS", "VSS")],
+            [("g3p", 2, 0.13, 2, "rston", "rstoff", "VDD", "VDD")]),
+    ("xg4", [("g4na", 0.6, 0.13, 1, "sumpre", "x", "g4_m", "VSS"),
+             ("g4nb", 0.6, 0.13, 1, "g4_m", "y", "VSS", "VSS")],
+            [("g4pa", 0.6, 0.13, 1, "sumpre", "x", "VDD", "VDD"),
+             ("g4pb", 0.6, 0.13, 1, "sumpre", "y", "VDD", "VDD")]),
+    ("xg5", [("g5n", 1, 0.13, 1, "sumon", "sumpre", "VSS", "VSS")],
+            [("g5p", 2, 0.13, 2, "sumon", "sumpre", "VDD", "VDD")]),
+    ("xg6", [("g6n", 1, 0.13, 1, "sumoff", "sumon", "VSS", "VSS")],
+            [("g6p", 2, 0.13, 2, "sumoff", "sumon", "VDD", "VDD")]),
+    ("xg7", [("g7na", 0.3, 0.13, 1, "zb", "y", "VSS", "VSS"),
+             ("g7nb", 0.3, 0.13, 1, "zb", "z", "VSS", "VSS")],
+            [("g7pa", 1.2, 0.13, 1, "g7_m", "y", "VDD", "VDD"),
+             ("g7pb", 1.2, 0.13, 1, "zb", "z", "g7_m", "VDD")]),
+    ("xg8", [("g8na", 0.3, 0.13, 1, "z", "rston", "VSS", "VSS"),
+             ("g8nb", 0.3, 0.13, 1, "z", "zb", "VSS", "VSS")],
+            [("g8pa", 1.2, 0.13, 1, "g8_m", "rston", "VDD", "VDD"),
+             ("g8pb", 1.2, 0.13, 1, "z", "zb", "g8_m", "VDD")]),
+    ("xib1", [("ib1n", 0.3, 0.13, 1, "bn", "z", "VSS", "VSS")],
+             [("ib1p", 0.6, 0.13, 1, "bn", "z", "VDD", "VDD")]),
+    ("late ramp", [("l1n", 0.3, 0.13, 1, "l_n1", "z", "l_m", "VSS"),
+                   ("l1s", 1, 1, 1, "l_m", "IB", "VSS", "VSS")],
+                  [("l1p", 0.3, 0.13, 1, "l_n1", "z", "VDD", "VDD")]),
+    ("late weak", [("l1in", 0.15, 2, 1, "l_n2", "l_n1", "VSS", "VSS")],
+                  [("l1ip", 0.15, 2, 1, "l_n2", "l_n1", "VDD", "VDD")]),
+    ("late out", [("l1i2n", 0.15, 0.4, 1, "latn", "l_n2", "VSS", "VSS")],
+                 [("l1i2p", 0.3, 0.4, 1, "latn", "l_n2", "VDD", "VDD")]),
+    ("xl2", [("l2na", 0.3, 0.13, 1, "snap", "bn", "VSS", "VSS"),
+             ("l2nb", 0.3, 0.13, 1, "snap", "latn", "VSS", "VSS")],
+            [("l2pa", 1.2, 0.13, 1, "l2_m", "bn", "VDD", "VDD"),
+             ("l2pb", 1.2, 0.13, 1, "snap", "latn", "l2_m", "VDD")]),
+    ("xib2", [("ib2n", 1, 0.13, 1, "b", "bn", "VSS", "VSS")],
+             [("ib2p", 2, 0.13, 2, "b", "bn", "VREF", "VREF")]),
+]
 
-# ---- the schematic, flattened -----------------------------------------------------------
+# delay capacitors, above channel A: (name, side um, top plate net); bottom plates on VSS
+DELAY_CAPS = [("d1s1c", 2.0, "d_n1"), ("d1s2c", 2.0, "d_n4"), ("l1c", 7.0, "l_n1")]
 
-def flatten(path, top):
-    """Devices of subcircuit top as (name, model, nets, params), with hierarchical net names."""
-    text = open(path).read().replace("\n+", " ")
-    cells, current = {}, None
-    for line in text.splitlines():
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            current = cells.setdefault(words[1], {"ports": words[2:], "lines": []})
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            current["lines"].append(words)
-    devices = []
+# ---- tracks: channel -> its tracks from the row outwards; a track holds one net, or several
+# whose spans lie at least 1 um apart. TOP lies between two VSS tracks in C and in A. -----------
+TRACKS = {
+    "C": [["VSS"], ["TOP"], ["VSS"], ["VRST"], ["SUM"], ["botb"], ["bot5"], ["bot4"], ["bot3"],
+          ["bot2"], ["bot1"], ["bot0"], ["sel5", "sel4", "sel3", "sel2"], ["sel1", "sel0"],
+          ["IB"], ["firen"], ["x"], ["d_n1", "d_n3"], ["d_m1", "d_m2"], ["d_n2", "d_n4"], ["d_n5"],
+          ["y"], ["rstpre"], ["rstoff"], ["rston"], ["sumpre", "zb"], ["g4_m", "z"], ["sumon"],
+          ["sumoff"], ["bn"], ["l_n1"], ["l_m", "l_n2"], ["latn"], ["snap"], ["b"]],
+    "Bn": [["rston"], ["sumon"], ["b"], ["snap"], ["TRIM5"], ["TRIM4"], ["TRIM3"], ["TRIM2"],
+           ["TRIM1"], ["TRIM0"], ["IB"], ["FIRE"], ["firen"], ["x"], ["d_n1", "d_n3"],
+           ["d_n2", "d_n4"], ["d_n5"], ["y"], ["rstpre"], ["rstoff"], ["sumpre"], ["z"], ["zb"],
+           ["l_n1"], ["l_n2"], ["latn"], ["bn"]],
+    "Bp": [["rstoff"], ["sumoff"], ["b"], ["TRIM5"], ["TRIM4"], ["TRIM3"], ["TRIM2"], ["TRIM1"],
+           ["TRIM0"], ["FIRE"], ["firen"], ["x"], ["d_n1", "d_n3"], ["d_n2", "d_n4"], ["d_n5"],
+           ["y"], ["rstpre"], ["sumpre"], ["sumon"], ["z"], ["zb"], ["rston"], ["l_n1"],
+           ["l_n2"], ["latn"], ["bn"]],
+    "A": [["VDD"], ["VSS"], ["TOP"], ["VSS"], ["VRST"], ["SUM"], ["VREF"], ["botb"], ["bot5"],
+          ["bot4"], ["bot3"], ["bot2"], ["bot1"], ["bot0"], ["firen"], ["x"], ["d_n1", "d_n3"],
+          ["d_n2", "d_n4"], ["d_n5"], ["y"], ["g1_m"], ["rstpre"], ["rstoff"], ["rston"],
+          ["sumpre", "g7_m"], ["sumon", "g8_m"], ["sumoff"], ["zb"], ["z"], ["bn"], ["l_n1"],
+          ["l_n2"], ["latn"], ["l2_m"], ["snap"], ["b"]],
+    "D": [["VSS"], ["d_n1"], ["d_n4"], ["l_n1"]],
+}
 
-    def expand(cell, prefix, mapping):
-        for words in cells[cell]["lines"]:
-            nets = [w for w in words[1:] if "=" not in w]
-            params = dict(w.lower().split("=") for w in words[1:] if "=" in w)
-            model, nets = nets[-1], nets[:-1]
-            local = [mapping.get(n, prefix + n) for n in nets]
-            if model in cells:
-                expand(model, prefix + words[0] + "_", dict(zip(cells[model]["ports"], local)))
-            else:
-                devices.append((prefix + words[0], model, local, params))
+# ---- columns: net -> x of its Metal4 column(s). Left of the rows: VSS, TOP, VSS, then SUM and
+# VRST (quiet, but kept out of TOP's span) and the bottom plates, each 2 um apart; other nets beside one of their terminals, given as (device,
+# terminal, offset um). --------------------------------------------------------------------------
+LEFT = {"VSS": [-2.0, -6.0], "TOP": [-4.0], "SUM": [-8.0], "VRST": [-10.0], "botb": [-12.0],
+        "bot5": [-14.0], "bot4": [-16.0], "bot3": [-18.0], "bot2": [-20.0], "bot1": [-22.0], "bot0": [-24.0]}
+BESIDE = {
+    "b": ("ib2n", "d", 0.0), "snap": ("l2na", "d", 0.0), "IB": ("xmb", "d", -1.0),
+    "TRIM5": ("xnt5", "g", 0.0), "TRIM4": ("xnt4", "g", 0.0), "TRIM3": ("xnt3", "g", 0.0),
+    "TRIM2": ("xnt2", "g", 0.0), "TRIM1": ("xnt1", "g", 0.0), "TRIM0": ("xnt0", "g", 0.0),
+    "FIRE": ("xif1n", "g", -0.8), "firen": ("xif1n", "d", 0.0), "x": ("xif2n", "d", 0.0),
+    "d_n1": ("d1s1n", "d", 0.0), "d_n2": ("d1i1n", "d", 0.0), "d_n3": ("d1i2n", "d", 0.0),
+    "d_n4": ("d1s2n", "d", 0.0), "d_n5": ("d1i3n", "d", 0.0), "y": ("d1i4n", "d", 0.0),
+    "rstpre": ("g1nb", "d", 0.0), "rstoff": ("g2n", "d", 0.0), "rston": ("g3n", "d", 0.0),
+    "sumpre": ("g4na", "d", 0.0), "sumon": ("g5n", "d", 0.0), "sumoff": ("g6n", "d", 0.0),
+    "zb": ("g7na", "d", 0.0), "z": ("g8na", "d", 0.0), "bn": ("ib1n", "d", 0.0),
+    "l_n1": ("l1n", "d", 0.0), "l_n2": ("l1in", "d", 0.0), "latn": ("l1i2n", "d", 0.0),
+}
 
-    expand(top, "", {p: p for p in cells[top]["ports"]})
-    return cells[top]["ports"], devices
-
-
-def microns(value):
-    return float(re.sub(r"u$", "", value))
+# ---- array: (dx, dy) about the centre -> group; the rest of the 9 x 7 inside is base ----------
+GROUPS = {
+    "bot2": [(0, 0)],
+    "bot3": [(-1, 0), (1, 0)],
+    "bot4": [(-1, -1), (1, -1), (-1, 1), (1, 1)],
+    "bot5": [(0, -1), (0, 1), (-2, 0), (2, 0), (-2, -1), (2, -1), (-2, 1), (2, 1)],
+    "bot1": [(-4, 0)],   # 20 fF: a single unit, whose gradient error is 0.1 % of its 1 %
+    "bot0": [(4, 0)],    # 10 fF
+}
+DUMMIES_INSIDE = [(-4, -3), (4, -3), (-4, 3), (4, 3)]
+SIDE = {"bot0": 2.53, "bot1": 3.6}   # MIM side of the small units (um), 5.11 for the rest
+# Metal4 track of each group under a unit row, as y above the unit's lower edge: every track
+# under the middle row lies within the 10 fF unit's Metal5 plate (0.69 to 4.42 um)
+TRACK_Y = {"botb": 0.45, "bot5": 1.2, "bot0": 1.95, "bot1": 2.7, "bot2": 3.45, "bot3": 4.2, "bot4": 4.95}
 
 
 # ---- drawing helpers of this block ------------------------------------------------------
@@ -102,92 +235,34 @@ def via12(block, x, y):
     cut(block, "Metal2", x, y, 0.29)
 
 
-class Channels:
-    """The wire plan: terminals collected by channel, Metal3 tracks, Metal4 columns."""
+def params_of(device):
+    _, w, l, ng, *_ = device
+    return {"w": f"{w}u", "l": f"{l}u", "ng": ng}
 
-    def __init__(self, block):
-        self.block = block
-        self.terminals = {}   # channel -> list of (net, x, y)
 
-    def add(self, channel, net, x, y):
+def active_width(block, kind, device):
+    cell = pcell(block, kind, params_of(device))
+    return sg13g2.pya.Region(cell.begin_shapes_rec(block.layer("Activ"))).bbox().width() / 1000
+
+
+class Wires:
+    """Terminals by channel, as the rows place them: channel -> [(net, x, y)], and by device."""
+
+    def __init__(self):
+        self.terminals = {}
+        self.at = {}          # (device, terminal) -> x
+
+    def add(self, channel, net, x, y, device=None, terminal=None):
         self.terminals.setdefault(channel, []).append((net, x, y))
-
-    def plan(self, fixed):
-        """Columns and tracks. fixed: nets whose Metal4 column x is given. Every other net that
-        uses two channels gets its own column x, the free slot nearest its middle terminal.
-        In each channel, nets whose spans do not overlap share a track (left edge first).
-        Returns columns and, per channel, net -> track index."""
-        columns = dict(fixed)
-        used = {round(x, 3) for x in columns.values()}
-        channels_of = {}
-        for name, found in self.terminals.items():
-            for net, x, _ in found:
-                channels_of.setdefault(net, set()).add(name)
-        multi = [n for n in channels_of if len(channels_of[n]) > 1 and n not in columns]
-        middle = {}
-        for net in multi:
-            xs = sorted(x for found in self.terminals.values() for m, x, _ in found if m == net)
-            middle[net] = xs[len(xs) // 2]
-        for net in sorted(multi, key=lambda n: middle[n]):
-            slot = round(round(middle[net] - 0.5) + 0.5, 3)
-            for step in range(400):
-                x = round(slot + (step + 1) // 2 * (1 if step % 2 else -1) * COLUMN, 3)
-                if x >= 0.5 and x not in used:
-                    break
-            used.add(x)
-            columns[net] = x
-        plan = {}
-        for name, found in self.terminals.items():
-            spans = {}
-            for net, x, _ in found:
-                low, high = spans.get(net, (x, x))
-                spans[net] = (min(low, x), max(high, x))
-            for net in spans:
-                if net in columns:
-                    spans[net] = (min(spans[net][0], columns[net]), max(spans[net][1], columns[net]))
-            ends, index = [], {}
-            for net in sorted(spans, key=lambda n: spans[n]):
-                low, high = spans[net]
-                for track, end in enumerate(ends):
-                    if end < low - 1.0:
-                        break
-                else:
-                    track = len(ends)
-                    ends.append(None)
-                ends[track] = high
-                index[net] = track
-            plan[name] = index
-        return columns, plan
-
-    def draw(self, channels, columns, plan):
-        """channels: name -> (first track y, direction). Returns net -> the y its column must
-        reach, and net -> list of (channel, track y)."""
-        reach, tracks = {}, {}
-        for name, (start, step) in channels.items():
-            for net, track in plan.get(name, {}).items():
-                y = start + step * track * TRACK
-                tracks.setdefault(net, []).append((name, y))
-                xs = [x for m, x, _ in self.terminals[name] if m == net]
-                ends = xs + ([columns[net]] if net in columns else [])
-                right = max(max(ends) + 0.15, min(ends) + 0.35)  # M3.d: 0.144 um2
-                self.block.box("Metal3", min(ends) - 0.15, y - 0.145, right, y + 0.145)
-                for m, x, ypad in self.terminals[name]:
-                    if m == net:
-                        self.block.box("Metal2", x - 0.145, min(y, ypad) - 0.145, x + 0.145, max(y, ypad) + 0.145)
-                        cut(self.block, "Via2", x, y, 0.19)
-                if net in columns:
-                    cut(self.block, "Via3", columns[net], y, 0.19)
-                    reach.setdefault(net, []).append(y)
-        return reach, tracks
+        if device:
+            self.at[(device, terminal)] = x
 
 
-# ---- transistor rows --------------------------------------------------------------------
-
-def place_mos(block, router, device, x, row_y, pmos):
+def place_mos(block, wires, device, x, row_y, pmos):
     """One MOS with its gate bar, contact and pads; NMOS Activ from row_y up, PMOS down to it."""
-    name, model, (d, g, s, b), params = device
+    name, _, _, _, d, g, s, _ = device
     kind = "pmos" if pmos else "nmos"
-    given = {"w": params["w"], "l": params["l"], "ng": int(params.get("ng", "1"))}
+    given = params_of(device)
     cell = pcell(block, kind, given)
     active = sg13g2.pya.Region(cell.begin_shapes_rec(block.layer("Activ"))).bbox()
     width, height = active.width() / 1000, active.height() / 1000
@@ -211,10 +286,10 @@ def place_mos(block, router, device, x, row_y, pmos):
     for xc in even:
         via12(block, xc, near_y)
     block.box("Metal2", even[0] - 0.145, near_y - 0.145, even[-1] + 0.145, near_y + 0.145)
-    router.add(channel, s, even[0], near_y)
+    wires.add(channel, s, even[0], near_y, name, "s")
     block.box("Metal1", odd[0] - 0.145, far_y - 0.15, odd[-1] + 0.145, far_y + 0.15)
     via12(block, odd[0], far_y)
-    router.add(channel, d, odd[0], far_y)
+    wires.add(channel, d, odd[0], far_y, name, "d")
     # gate bar across the fingers, one contact at its middle
     gx1, gx2 = polys[0][0], polys[-1][2]
     xc = (gx1 + gx2) / 2
@@ -222,69 +297,45 @@ def place_mos(block, router, device, x, row_y, pmos):
     if pmos:
         yc = bottom - 0.42
         block.box("GatPoly", gx1, bottom - 0.57, gx2, bottom - 0.10)
-        router.add("Bp", g, xc, yc)
+        wires.add("Bp", g, xc, yc, name, "g")
     else:
         yc = top + 0.42
         block.box("GatPoly", gx1, top + 0.10, gx2, top + 0.57)
-        router.add("Bn", g, xc, yc)
+        wires.add("Bn", g, xc, yc, name, "g")
     cut(block, "Cont", xc, yc, 0.16)
     via12(block, xc, yc)
     return right, (left, bottom, right, top)
 
 
-def place_tap(block, router, kind, net, x, row_y, pmos):
+def place_tap(block, wires, kind, net, x, row_y, pmos):
     """A 1 x 1 um ptap1 or ntap1 in the row, its Metal1 tied to net in the row's channel."""
     y = row_y - 1.0 if pmos else row_y
     block.device(kind, {"w": "1u", "l": "1u"}, x, y)
     via12(block, x + 0.5, y + 0.5)
-    router.add("A" if pmos else "C", net, x + 0.5, y + 0.5)
+    wires.add("A" if pmos else "C", net, x + 0.5, y + 0.5)
     return x + 1.0
 
 
-def main(heights=None):
-    """Draws the block; heights are the channels' track counts, from a first pass."""
-    heights = heights or {}
-    root = sg13g2.ROOT
-    ports, devices = flatten(os.path.join(root, "spice", NAME + ".spice"), NAME)
-    mos = [d for d in devices if d[1].startswith("sg13_lv_")]
-    caps = [d for d in devices if d[1] == "cap_cmim"]
-    units = [d for d in caps if d[3]["w"] == "5.11u"]
-    small = [d for d in caps if d[3]["w"] != "5.11u"]
-    # the devices on the plates' nets first, nearest the columns: short tracks for TOP and bot*
-    near = re.compile(r"^(TOP|SUM|VRST|bot\d|t\d)$")
-    # then the logic in the order its signals run, so that each net stays short
-    flow = ["xmb", "xif1", "xif2", "xd1", "xg1", "xg2", "xg3", "xg4", "xg5", "xg6", "xg7", "xg8",
-            "xib1", "xl1", "xl2", "xib2"]
-    mos.sort(key=lambda d: (0, 0) if any(near.match(n) for n in d[2][:3])
-             else (1, flow.index(d[0].split("_")[0]) if d[0].split("_")[0] in flow else len(flow)))
-    pmos = [d for d in mos if d[1] == "sg13_lv_pmos"]
+def channel_nets(wires):
+    return {name: {net for net, _, _ in found} for name, found in wires.terminals.items()}
 
-    def cell_of(device):
-        """The gate a device belongs to: its instance path, or its group at the top level."""
-        name = device[0]
-        if "_" in name:
-            return name.rsplit("_", 1)[0]
-        found = re.match(r"^x(pd|nd|ph|nt|ns)(\d)$", name) or re.match(r"^xs([rs])[np]$", name)
-        return found.group(found.lastindex) if found else name
 
-    cells = {}
-    for device in mos:
-        cells.setdefault(cell_of(device), []).append(device)
-
+def main():
     block = sg13g2.Block(NAME)
-    router = Channels(block)
+    wires = Wires()
+    nmos = [d for _, n, _ in SLICES for d in n]
+    pmos = [d for _, _, p in SLICES for d in p]
 
     # rows and channels: NMOS Activ from y = 0 up, NMOS gates, PMOS gates, PMOS Activ down from p_row
-    n_top = max(max(microns(d[3]["w"]) / int(d[3].get("ng", "1")), 0.3) for d in mos if d[1] == "sg13_lv_nmos")
+    n_top = max(max(d[1] / d[3], 0.3) for d in nmos)
     bn_start = max(n_top, 1.0) + 1.2
-    bp_start = bn_start + heights.get("Bn", 40) * TRACK + 0.8
-    p_heights = [microns(d[3]["w"]) / int(d[3].get("ng", "1")) for d in pmos]
-    p_row = bp_start + heights.get("Bp", 40) * TRACK + 0.8 + max(p_heights) + 0.6
+    bp_start = bn_start + len(TRACKS["Bn"]) * TRACK + 0.8
+    p_row = bp_start + len(TRACKS["Bp"]) * TRACK + 0.8 + max(d[1] / d[3] for d in pmos) + 0.6
 
-    # each gate's NMOS and PMOS start at the same x; a substrate tie every TAP_EVERY um in the
-    # NMOS row; in the PMOS row one NWell a run of devices on one well net, an ntap1 in each
+    # each slice's NMOS and PMOS start at the same x; a substrate tie every TAP_EVERY um in the
+    # NMOS row; in the PMOS row one NWell a run of devices on one body net, an ntap1 in each
     # TAP_EVERY um of it, 3 um between wells
-    xn = place_tap(block, router, "ptap1", "VSS", 0.0, 0.0, False) + GAP
+    xn = place_tap(block, wires, "ptap1", "VSS", 0.0, 0.0, False) + GAP
     last_ptap, xp, well = 0.0, 0.0, None
     run = start = last_ntap = bottom = None
 
@@ -292,123 +343,166 @@ def main(heights=None):
         block.box("pSD", run[0], run[1], run[2], p_row + 0.3)  # pSD.b: one implant over the devices
         block.box("NWell", start - 0.5, bottom - 0.4, xp - GAP + 0.5, p_row + 0.45)
 
-    def width(device):
-        kind = "pmos" if device[1] == "sg13_lv_pmos" else "nmos"
-        cell = pcell(block, kind, {"w": device[3]["w"], "l": device[3]["l"], "ng": int(device[3].get("ng", "1"))})
-        return sg13g2.pya.Region(cell.begin_shapes_rec(block.layer("Activ"))).bbox().width() / 1000
-
-    # a tie goes in before any device that would end more than TAP_EVERY um past the last one
-    for devices_of in cells.values():
+    for _, n_devices, p_devices in SLICES:
         xn = xp = max(xn, xp)
-        for device in devices_of:
-            if device[1] == "sg13_lv_nmos":
-                if xn + width(device) - last_ptap > TAP_EVERY:
-                    last_ptap = xn
-                    xn = place_tap(block, router, "ptap1", "VSS", xn, 0.0, False) + GAP
-                xn = place_mos(block, router, device, xn, 0.0, False)[0] + GAP
-                continue
-            if device[2][3] != well:
+        for device in n_devices:
+            # a tie goes in before any device that would end more than TAP_EVERY um past the last one
+            if xn + active_width(block, "nmos", device) - last_ptap > TAP_EVERY:
+                last_ptap = xn
+                xn = place_tap(block, wires, "ptap1", "VSS", xn, 0.0, False) + GAP
+            right = place_mos(block, wires, device, xn, 0.0, False)[0]
+            # a channel longer than the ties' reach gets ties under it, in channel C above its tracks
+            for tx in [xn + t for t in range(10, int(right - xn) - 5, 12)]:
+                place_tap(block, wires, "ptap1", "VSS", tx, -1.55, False)
+            xn = right + GAP
+        for device in p_devices:
+            body = device[7]
+            if body != well:
                 if well:
                     close_well()
                     xp += 3.0
-                well, start, last_ntap, run, bottom = device[2][3], xp, xp, None, p_row - 1.0
-                xp = place_tap(block, router, "ntap1", well, xp, p_row, True) + GAP
-            elif xp + width(device) - last_ntap > TAP_EVERY:
+                well, start, last_ntap, run, bottom = body, xp, xp, None, p_row - 1.0
+                xp = place_tap(block, wires, "ntap1", well, xp, p_row, True) + GAP
+            elif xp + active_width(block, "pmos", device) - last_ntap > TAP_EVERY:
                 block.box("pSD", run[0], run[1], run[2], p_row + 0.3)
                 last_ntap, run = xp, None
-                xp = place_tap(block, router, "ntap1", well, xp, p_row, True) + GAP
-            right, box = place_mos(block, router, device, xp, p_row, True)
+                xp = place_tap(block, wires, "ntap1", well, xp, p_row, True) + GAP
+            right, box = place_mos(block, wires, device, xp, p_row, True)
             bottom = min(bottom, box[1])
-            run = (min(run[0], xp - 0.18) if run else xp - 0.18, min(run[1], box[1] - 0.3) if run else box[1] - 0.3, right + 0.18)
+            run = (min(run[0], xp - 0.18) if run else xp - 0.18,
+                   min(run[1], box[1] - 0.3) if run else box[1] - 0.3, right + 0.18)
             xp = right + GAP
     close_well()
-    place_tap(block, router, "ptap1", "VSS", xn, 0.0, False)
+    place_tap(block, wires, "ptap1", "VSS", xn, 0.0, False)
 
-    # delay capacitors above the PMOS channel: top plate and bottom plate each to a stack
+    # delay capacitors above channel A: top plate to a stack on its channel-D track, each with its
+    # stack above its net's middle terminal, bottom plates joined on Metal5 to VSS
     a_start = p_row + 1.9
-    d_start = a_start + heights.get("A", 40) * TRACK + 0.5
-    cap_y = d_start + heights.get("D", 5) * TRACK + 3.0
+    d_start = a_start + len(TRACKS["A"]) * TRACK + 0.5
+    cap_y = d_start + len(TRACKS["D"]) * TRACK + 3.0
     x = 2.0
     vss_strip = []
-    # each capacitor with its stack above its net's middle terminal, 8 um apart at least
     middle = {}
-    for name, _, (plus, minus), params in small:
-        xs = sorted(x for found in router.terminals.values() for m, x, _ in found if m == plus)
+    for name, size, plus in DELAY_CAPS:
+        xs = sorted(x for found in wires.terminals.values() for m, x, _ in found if m == plus)
         middle[name] = xs[len(xs) // 2]
-    for name, _, (plus, minus), params in sorted(small, key=lambda d: middle[d[0]]):
-        size = microns(params["w"])
+    for name, size, plus in sorted(DELAY_CAPS, key=lambda c: middle[c[0]]):
         x = max(x, middle[name] - size - 3.6)
-        block.device("cmim", {"w": params["w"], "l": params["l"]}, x, cap_y)
+        block.device("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, cap_y)
         block.box("TopMetal1", x + 0.37, cap_y + size / 2 - 0.82, x + size + 2.6 + 1.0, cap_y + size / 2 + 0.82)
         stack_x = x + size + 2.6 + 1.0
         block.via("Metal2", "TopMetal1", stack_x, cap_y + size / 2, 2, 2)
-        router.add("D", plus, stack_x, cap_y + size / 2)
+        wires.add("D", plus, stack_x, cap_y + size / 2)
         vss_strip.append((x - 0.6, cap_y - 0.6, x + size + 0.6, cap_y + size + 0.6))
         x = stack_x + 4.5
-    # bottom plates joined on Metal5, taken down beside the last capacitor
     band_x2 = x
     block.box("Metal5", 1.4, cap_y - 2.6, band_x2, cap_y - 0.6)
     for x1, y1, x2, y2 in vss_strip:
         block.box("Metal5", x1, cap_y - 2.6, x2, y1 + 0.01)
     block.via("Metal2", "Metal5", band_x2 - 1.0, cap_y - 1.6, 2, 2)
-    router.add("D", "VSS", band_x2 - 1.0, cap_y - 1.6)
+    wires.add("D", "VSS", band_x2 - 1.0, cap_y - 1.6)
 
-    # the unit array above
+    # ---- the tables against what the rows placed ----
+    found = channel_nets(wires)
+    for name, tracks in TRACKS.items():
+        listed = {net for track in tracks for net in track}
+        assert found.get(name, set()) <= listed, f"channel {name}: no track for {found[name] - listed}"
+        assert listed <= found.get(name, set()) | {"VSS"}, f"channel {name}: tracks for no terminal {listed - found[name]}"
+    columns = {net: list(xs) for net, xs in LEFT.items()}
+    for net, (device, terminal, offset) in BESIDE.items():
+        columns[net] = [round(wires.at[(device, terminal)] + offset, 3)]
+    needs = {net for net in set().union(*found.values())
+             if sum(net in nets for nets in found.values()) > 1}
+    assert needs <= set(columns), f"nets in two channels with no column: {needs - set(columns)}"
+    every = sorted((x, net) for net, xs in columns.items() for x in xs)
+    if os.environ.get("PACKET_DEBUG"):
+        for x, net in every:
+            print(f"{x:8.2f} {net:8s}", sorted((round(t[1], 2), ch) for ch, f in wires.terminals.items() for t in f if t[0] == net))
+    for (xa, na), (xb, nb) in zip(every, every[1:]):
+        assert xb - xa >= 0.7, f"columns of {na} and {nb} {xb - xa:.2f} um apart"
+
+    # ---- tracks ----
+    starts = {"C": (-1.9, -1), "Bn": (bn_start, 1), "Bp": (bp_start, 1), "A": (a_start, 1), "D": (d_start, 1)}
+    reach = {}
+    top_span = []
+    for name, tracks in TRACKS.items():
+        first, step = starts[name]
+        spans = {}
+        for index, track in enumerate(tracks):
+            y = first + step * index * TRACK
+            for net in track:
+                xs = [x for m, x, _ in wires.terminals[name] if m == net]
+                ends = xs + (columns[net] if net in columns and net != "VSS" else [])
+                if net == "VSS":
+                    ends = xs + [min(columns["VSS"])] if xs else []
+                if not ends:       # a shield: drawn below, over TOP's span
+                    continue
+                spans[(index, net)] = (min(ends), max(ends), y)
+        # TOP's shields: the VSS tracks either side of TOP span TOP's track and both VSS columns
+        if "TOP" in {n for t in tracks for n in t}:
+            index = next(i for i, t in enumerate(tracks) if "TOP" in t)
+            low, high, _ = spans[(index, "TOP")]
+            top_span.append((low, high))
+            for side in (index - 1, index + 1):
+                assert tracks[side] == ["VSS"], f"channel {name}: TOP's neighbour is not VSS"
+                y = first + step * side * TRACK
+                old = spans.get((side, "VSS"), (low, high, y))
+                spans[(side, "VSS")] = (min(old[0], min(columns["VSS"])), max(old[1], high + 0.5), y)
+        # nets that share a track lie apart
+        for index, track in enumerate(tracks):
+            mine = sorted(spans[(index, n)][:2] for n in track if (index, n) in spans)
+            for (a1, a2), (b1, b2) in zip(mine, mine[1:]):
+                assert b1 - a2 >= 1.0, f"channel {name}, track {index}: {track} overlap"
+        for (index, net), (low, high, y) in spans.items():
+            right = max(high + 0.15, low + 0.35)  # M3.d: 0.144 um2
+            block.box("Metal3", low - 0.15, y - 0.145, right, y + 0.145)
+            for m, x, ypad in wires.terminals[name]:
+                if m == net:
+                    block.box("Metal2", x - 0.145, min(y, ypad) - 0.145, x + 0.145, max(y, ypad) + 0.145)
+                    cut(block, "Via2", x, y, 0.19)
+            for c in columns.get(net, []):
+                if low - 0.01 <= c <= high + 0.01:
+                    cut(block, "Via3", c, y, 0.19)
+                    reach.setdefault((net, c), []).append(y)
+    # no other net's column stands within TOP's tracks
+    for low, high in top_span:
+        for x, net in every:
+            assert net in ("TOP", "VSS") or not low - 1.0 <= x <= high + 1.0, f"column {net} beside TOP"
+
+    # ---- the unit array ----
     x0, y0 = 8.0, cap_y + 2.0 + 6.5  # 1.64 um of TopMetal1 between the ring's stacks and the capacitors
-    array_nets = ["TOP", "bot0", "bot1", "bot2", "bot3", "bot4"]
-
-    # fixed columns left of the rows for the array's nets: TOP nearest, then VSS as a shield,
-    # then the bottom plates; every other net gets its column near its own terminals
-    columns, x = {}, -2.0
-    for net in ["TOP", "VSS"] + array_nets[1:]:
-        columns[net] = x
-        x -= WIDE
-    columns, plan = router.plan(columns)
-    counts = {name: max(index.values()) + 1 for name, index in plan.items()}
-    if heights != counts:
-        return counts
-    reach, tracks = router.draw({"C": (-1.9, -1), "Bn": (bn_start, 1), "Bp": (bp_start, 1),
-                                 "A": (a_start, 1), "D": (d_start, 1)}, columns, plan)
-
-    group_of = {}
-    groups = {"bot1": [(0, 0)], "bot2": [(-1, 0), (1, 0)], "bot3": [(-1, -1), (1, -1), (-1, 1), (1, 1)],
-              "bot4": [(0, -1), (0, 1), (-2, 0), (2, 0), (-2, -1), (2, -1), (-2, 1), (2, 1)]}
-    dummies_inside = [(-4, -3), (4, -3), (-4, 0), (4, 0), (-4, 3), (4, 3)]
-    for net, places in groups.items():
-        for place in places:
-            group_of[place] = net
+    group_of = {place: net for net, places in GROUPS.items() for place in places}
     for dx in range(-4, 5):
         for dy in range(-3, 4):
-            if (dx, dy) not in group_of and (dx, dy) not in dummies_inside:
-                group_of[(dx, dy)] = "bot0"
-    sizes = {net: sum(1 for v in group_of.values() if v == net) for net in groups}
-    sizes["bot0"] = sum(1 for v in group_of.values() if v == "bot0")
-    expected = {"bot0": 42, "bot1": 1, "bot2": 2, "bot3": 4, "bot4": 8}
-    assert sizes == expected, sizes
-    assert len(units) == 57
+            if (dx, dy) not in group_of and (dx, dy) not in DUMMIES_INSIDE:
+                group_of[(dx, dy)] = "botb"
+    sizes = {net: sum(1 for v in group_of.values() if v == net) for net in TRACK_Y}
+    assert sizes == {"botb": 42, "bot5": 8, "bot4": 4, "bot3": 2, "bot2": 1, "bot1": 1, "bot0": 1}, sizes
 
-    track_y = {"bot0": 0.45, "bot1": 1.55, "bot2": 2.65, "bot3": 3.75, "bot4": 4.85}
     for i in range(11):
         for j in range(9):
             ux, uy = x0 + i * PITCH, y0 + j * PITCH
-            block.device("cmim", {"w": "5.11u", "l": "5.11u"}, ux, uy)
             net = group_of.get((i - 5, j - 4))
+            side = SIDE.get(net, 5.11)
+            inset = round((5.11 - side) / 2, 3)   # the small units centred in their slots
+            block.device("cmim", {"w": f"{side}u", "l": f"{side}u"}, ux + inset, uy + inset)
             if net:
                 for vx in (ux + 2.255, ux + 2.855):
-                    cut(block, "Via4", vx, uy + track_y[net], 0.19)
+                    cut(block, "Via4", vx, uy + TRACK_Y[net], 0.19)
 
-    # Metal4 tracks under each inside row for the groups it holds, out to the left and down to the columns
+    # Metal4 tracks under each inside row for the groups it holds, out to the left and across on
+    # Metal3 to the columns
     left_edge = x0 - 0.6 - 4.0 - 0.5
     for j in range(1, 8):
         uy = y0 + j * PITCH
-        for net, ty in track_y.items():
+        for net, ty in TRACK_Y.items():
             if not any(group_of.get((i - 5, j - 4)) == net for i in range(1, 10)):
                 continue
             block.box("Metal4", left_edge - 0.3, uy + ty - 0.15, x0 + 9 * PITCH + 5.71, uy + ty + 0.15)
             cut(block, "Via3", left_edge, uy + ty, 0.19)
-            block.box("Metal3", columns[net] - 0.15, uy + ty - 0.145, left_edge + 0.145, uy + ty + 0.145)
-            cut(block, "Via3", columns[net], uy + ty, 0.19)
-            reach.setdefault(net, []).append(uy + ty)
+            block.box("Metal3", columns[net][0] - 0.15, uy + ty - 0.145, left_edge + 0.145, uy + ty + 0.145)
+            cut(block, "Via3", columns[net][0], uy + ty, 0.19)
+            reach.setdefault((net, columns[net][0]), []).append(uy + ty)
 
     # top plates: one TopMetal1 strap a row, one down the centre column
     for j in range(1, 8):
@@ -416,14 +510,17 @@ def main(heights=None):
         span = [i for i in range(1, 10) if (i - 5, j - 4) in group_of]
         block.box("TopMetal1", x0 + span[0] * PITCH + 0.035, uy + 1.555, x0 + span[-1] * PITCH + 5.075, uy + 3.555)
     block.box("TopMetal1", x0 + 5 * PITCH + 1.555, y0 + PITCH + 0.035, x0 + 5 * PITCH + 3.555, y0 + 7 * PITCH + 5.075)
-    # out on TopMetal2 from the unit left of the centre row's base units, down to the TOP column
+    # out on TopMetal2 from the base unit left of the centre row's trim units, down to the TOP column
     ty = y0 + 4 * PITCH + 2.555
+    top_x = columns["TOP"][0]
     block.via("TopMetal1", "TopMetal2", x0 + 2 * PITCH + 2.555, ty, 2, 2)
-    block.box("TopMetal2", columns["TOP"], ty - 1.0, x0 + 2 * PITCH + 2.555, ty + 1.0)
-    block.via("TopMetal1", "TopMetal2", columns["TOP"] - 1.0, ty, 2, 2)
-    block.via("Metal4", "TopMetal1", columns["TOP"], ty, 1, 2)
-    reach.setdefault("TOP", []).append(ty)
-    reach["VSS"].append(ty + 1.2)
+    block.box("TopMetal2", top_x, ty - 1.0, x0 + 2 * PITCH + 2.555, ty + 1.0)
+    block.via("TopMetal1", "TopMetal2", top_x - 1.0, ty, 2, 2)
+    block.via("Metal4", "TopMetal1", top_x, ty, 1, 2)
+    reach.setdefault(("TOP", top_x), []).append(ty)
+    # the VSS columns either side of TOP's run to the array's height
+    for c in columns["VSS"]:
+        reach.setdefault(("VSS", c), []).append(ty + 1.2)
 
     # dummies: Metal5 band around the array (their bottom plates), TopMetal1 to it on each ring unit
     ax1, ay1 = x0 - 0.6, y0 - 0.6
@@ -442,7 +539,7 @@ def main(heights=None):
         for uy, sy in ((y0, ay1 - 2.5), (y0 + 8 * PITCH, ay2 + 2.5)):
             block.box("TopMetal1", xc - 1.0, min(uy + 2.555, sy), xc + 1.0, max(uy + 2.555, sy))
             block.via("Metal5", "TopMetal1", xc, sy, 2, 2)
-    for dx, dy in dummies_inside:
+    for dx, dy in DUMMIES_INSIDE:
         i, j = dx + 5, dy + 4
         ring = 0 if i == 1 else 10
         xa, xb = sorted((x0 + i * PITCH + 2.555, x0 + ring * PITCH + 2.555))
@@ -452,21 +549,22 @@ def main(heights=None):
     # the band joins the delay capacitors' bottom plates (VSS)
     block.box("Metal5", 1.4, cap_y - 2.6, 1.4 + 2.0, ay1 - 3.0)
 
-    # net columns
-    for net, ys in reach.items():
+    # ---- columns and port labels ----
+    for (net, c), ys in reach.items():
         low, high = min(ys) - 0.15, max(max(ys) + 0.15, min(ys) + 0.45)  # M4.d: 0.144 um2
-        block.box("Metal4", columns[net] - 0.15, low, columns[net] + 0.15, high)
+        block.box("Metal4", c - 0.15, low, c + 0.15, high)
+    ports = ["VDD", "VSS", "IB", "FIRE", "VREF", "VRST", "SUM", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]
     for port in ports:
-        if port in reach:
-            block.label("Metal4", columns[port], min(reach[port]), port)
+        on_column = [(c, min(ys)) for (net, c), ys in reach.items() if net == port]
+        if on_column:
+            block.label("Metal4", on_column[0][0], on_column[0][1], port)
         else:
-            channel, y = tracks[port][0]
-            x = min(x for m, x, _ in router.terminals[channel] if m == port)
-            block.label("Metal3", x, y, port)
+            name = next(n for n in ("A", "C", "Bn", "Bp") if any(m == port for m, _, _ in wires.terminals.get(n, [])))
+            x, y = min((x, y) for m, x, y in wires.terminals[name] if m == port)
+            index = next(i for i, t in enumerate(TRACKS[name]) if port in t)
+            block.label("Metal3", x, starts[name][0] + starts[name][1] * index * TRACK, port)
 
     block.write()
-    return heights
 
 
-# a first pass counts each channel's tracks, the second draws with them
-main(main())
+main()

@@ -1,16 +1,27 @@
 #!/usr/bin/env python3
-"""Types out the 57 reference units of spice/orcip_packet.spice: 42 base units and trim groups of 1, 2, 4 and 8.
+"""Types out the reference units of spice/orcip_packet.spice: 42 base units, the 10 fF and 20 fF
+units of TRIM0 and TRIM1, and trim groups of 1, 2, 4 and 8 units of 40 fF.
 
 Run with --check to compare the lines with the cell file."""
 
 import sys
 
 UNIT = "cap_cmim w=5.11u l=5.11u"
-GROUPS = ((0, 42, "{:02d}"), (1, 1, "{}"), (2, 2, "{}"), (3, 4, "{}"), (4, 8, "{}"))
+# (instance prefix, bottom-plate net, count, index format, device)
+GROUPS = (
+    ("xcb", "botb", 42, "{:02d}", UNIT),
+    ("xc0", "bot0", 1, "{}", "cap_cmim w=2.53u l=2.53u"),
+    ("xc1", "bot1", 1, "{}", "cap_cmim w=3.6u l=3.6u"),
+    ("xc2", "bot2", 1, "{}", UNIT),
+    ("xc3", "bot3", 2, "{}", UNIT),
+    ("xc4", "bot4", 4, "{}", UNIT),
+    ("xc5", "bot5", 8, "{}", UNIT),
+)
 
 
 def lines():
-    return [f"xc{group}_{form.format(index)} TOP bot{group} {UNIT}" for group, count, form in GROUPS for index in range(1, count + 1)]
+    return [f"{prefix}_{form.format(index)} TOP {net} {device}"
+            for prefix, net, count, form, device in GROUPS for index in range(1, count + 1)]
 
 
 def main(argv):

@@ -1,4 +1,4 @@
-* orcip_packet: 2 pF reference packet with a 4-bit trim array
+* orcip_packet: 2 pF reference packet with a 6-bit trim array of 0.5 % steps
 
 * plain inverter
 .subckt packet_inv in out vdd vss
@@ -62,7 +62,7 @@ xin n2 n1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 $ weak: the slow ramp passes mi
 xi2 n2 outn vdd vss packet_slowinv
 .ends packet_late
 
-.subckt orcip_packet VDD VSS IB FIRE VREF VRST SUM TRIM0 TRIM1 TRIM2 TRIM3
+.subckt orcip_packet VDD VSS IB FIRE VREF VRST SUM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * bias
 xmb IB IB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ diode for the 1 uA into IB
@@ -99,94 +99,113 @@ xib1 z bn VDD VSS packet_inv
 xib2 bn b VREF VSS packet_drv
 
 * late phase: 50 to 70 ns into the slow fall (3 % of VREF left), strong devices finish it, so that the slow fall can be
-* weak enough for the SUM step at code 15 and still settle within 0.8 Tp at ss
+* weak enough for the SUM step at code 63 and still settle within 0.8 Tp at ss
 xl1 z latn IB VDD VSS packet_late
 xl2 bn latn snap VDD VSS packet_nor2
 
 * base group, 42 units, always selected
-xpd0 bot0 b VREF VDD sg13_lv_pmos w=48u l=0.13u ng=24 $ 6x the first cut's 8u: the plates stay at VREF while the rest switch opens; q_switch_fc at fast 3.3 -> 1.1 fC, extracted
-xnd0 bot0 b VSS VSS sg13_lv_nmos w=0.4u l=0.6u ng=1 $ slow fall: 6.3 kOhm, 52 uA peak at tt; holds the SUM step at code 15
-xns0 bot0 snap VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ late phase: ~2.5 kOhm, 5 ns on 42 units
+xpb botb b VREF VDD sg13_lv_pmos w=48u l=0.13u ng=24 $ 6x the first cut's 8u: the plates stay at VREF while the rest switch opens; q_switch_fc at fast 3.3 -> 1.1 fC, extracted
+xnfb botb b VSS VSS sg13_lv_nmos w=0.4u l=0.6u ng=1 $ slow fall: 6.3 kOhm, 52 uA peak at tt; holds the SUM step at code 63
+xnlb botb snap VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ late phase: ~2.5 kOhm, 5 ns on 42 units
 
-* trim groups: NAND of b and TRIMk between VREF and VSS, fall device scaled to the group
-xpd1 bot1 b VREF VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ recharge, 1 unit, as stiff as xpd0 a unit
-xph1 bot1 TRIM0 VREF VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ holds an unselected group at VREF, as stiff as xpd1
-xnd1 bot1 b t1 VSS sg13_lv_nmos w=0.15u l=11u ng=1 $ slow fall, 264 kOhm for 1 unit, as 42 x xnd0
-xns1 bot1 snap t1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
-xnt1 t1 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
-xpd2 bot2 b VREF VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ recharge, 2 units, as stiff as xpd0 a unit
-xph2 bot2 TRIM1 VREF VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ holds an unselected group at VREF, as stiff as xpd2
-xnd2 bot2 b t2 VSS sg13_lv_nmos w=0.15u l=5.47u ng=1 $ slow fall, 132 kOhm for 2 units
-xns2 bot2 snap t2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
-xnt2 t2 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
-xpd3 bot3 b VREF VDD sg13_lv_pmos w=4.5u l=0.13u ng=3 $ recharge, 4 units, as stiff as xpd0 a unit
-xph3 bot3 TRIM2 VREF VDD sg13_lv_pmos w=4.5u l=0.13u ng=3 $ holds an unselected group at VREF, as stiff as xpd3
-xnd3 bot3 b t3 VSS sg13_lv_nmos w=0.15u l=2.69u ng=1 $ slow fall, 66 kOhm for 4 units
-xns3 bot3 snap t3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
-xnt3 t3 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
-xpd4 bot4 b VREF VDD sg13_lv_pmos w=9u l=0.13u ng=6 $ recharge, 8 units, as stiff as xpd0 a unit
-xph4 bot4 TRIM3 VREF VDD sg13_lv_pmos w=9u l=0.13u ng=6 $ holds an unselected group at VREF, as stiff as xpd4
-xnd4 bot4 b t4 VSS sg13_lv_nmos w=0.15u l=1.3u ng=1 $ slow fall, 33 kOhm for 8 units
-xns4 bot4 snap t4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ late phase, through the select switch
-xnt4 t4 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
+* trim groups: NAND of b and TRIMk between VREF and VSS, every device scaled to the group's capacitance
+* (0.25, 0.5, 1, 2, 4 and 8 units of 40 fF), so that each group falls with the base group
+xpt0 bot0 b VREF VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ recharge, 10 fF, as stiff as xpb a unit
+xph0 bot0 TRIM0 VREF VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds an unselected group at VREF, as stiff as xpt0
+xnf0 bot0 b sel0 VSS sg13_lv_nmos w=0.15u l=44u ng=1 $ slow fall, 1.06 MOhm for 10 fF, as 42 units on xnfb
+xnl0 bot0 snap sel0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
+xnt0 sel0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ select switch, far below the fall device
+xpt1 bot1 b VREF VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ recharge, 20 fF, as stiff as xpb a unit
+xph1 bot1 TRIM1 VREF VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ holds an unselected group at VREF, as stiff as xpt1
+xnf1 bot1 b sel1 VSS sg13_lv_nmos w=0.15u l=22u ng=1 $ slow fall, 528 kOhm for 20 fF
+xnl1 bot1 snap sel1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
+xnt1 sel1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ select switch, far below the fall device
+xpt2 bot2 b VREF VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ recharge, 1 unit, as stiff as xpb a unit
+xph2 bot2 TRIM2 VREF VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ holds an unselected group at VREF, as stiff as xpt2
+xnf2 bot2 b sel2 VSS sg13_lv_nmos w=0.15u l=11u ng=1 $ slow fall, 264 kOhm for 1 unit
+xnl2 bot2 snap sel2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
+xnt2 sel2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
+xpt3 bot3 b VREF VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ recharge, 2 units, as stiff as xpb a unit
+xph3 bot3 TRIM3 VREF VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ holds an unselected group at VREF, as stiff as xpt3
+xnf3 bot3 b sel3 VSS sg13_lv_nmos w=0.15u l=5.47u ng=1 $ slow fall, 132 kOhm for 2 units
+xnl3 bot3 snap sel3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
+xnt3 sel3 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
+xpt4 bot4 b VREF VDD sg13_lv_pmos w=4.5u l=0.13u ng=3 $ recharge, 4 units, as stiff as xpb a unit
+xph4 bot4 TRIM4 VREF VDD sg13_lv_pmos w=4.5u l=0.13u ng=3 $ holds an unselected group at VREF, as stiff as xpt4
+xnf4 bot4 b sel4 VSS sg13_lv_nmos w=0.15u l=2.69u ng=1 $ slow fall, 66 kOhm for 4 units
+xnl4 bot4 snap sel4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ late phase, through the select switch
+xnt4 sel4 TRIM4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
+xpt5 bot5 b VREF VDD sg13_lv_pmos w=9u l=0.13u ng=6 $ recharge, 8 units, as stiff as xpb a unit
+xph5 bot5 TRIM5 VREF VDD sg13_lv_pmos w=9u l=0.13u ng=6 $ holds an unselected group at VREF, as stiff as xpt5
+xnf5 bot5 b sel5 VSS sg13_lv_nmos w=0.15u l=1.3u ng=1 $ slow fall, 33 kOhm for 8 units
+xnl5 bot5 snap sel5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ late phase, through the select switch
+xnt5 sel5 TRIM5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
 
-* reference units, 40.0 fF each, one instance a unit for matching; typed out by scripts/packet_units.py
-xc0_01 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_02 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_03 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_04 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_05 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_06 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_07 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_08 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_09 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_10 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_11 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_12 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_13 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_14 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_15 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_16 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_17 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_18 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_19 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_20 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_21 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_22 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_23 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_24 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_25 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_26 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_27 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_28 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_29 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_30 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_31 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_32 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_33 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_34 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_35 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_36 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_37 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_38 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_39 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_40 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_41 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc0_42 TOP bot0 cap_cmim w=5.11u l=5.11u
-xc1_1 TOP bot1 cap_cmim w=5.11u l=5.11u
+* reference units, one instance a unit for matching; typed out by scripts/packet_units.py. 40 fF units
+* (5.11 um: 39.17 fF of area, 0.82 fF of edge) and, for the two lowest bits, 10.0 fF (2.53 um) and 20.0 fF
+* (3.6 um) units in the array's slots: a quarter and a half of a unit within 0.1 %. Small units rather than
+* 40 fF units in series: a series pair or quad leaves a floating middle node with no DC path and its Metal5
+* plate's own capacitance to the substrate, which shortens the series value by several % unseen; a small
+* unit's different edge share moves its weight by a few % of 10 fF (about 0.4 fF, 0.02 % of the packet) and
+* its 1 % um mismatch is 0.4 % of 10 fF, both far inside a step, and the trim is chosen per die anyway
+xcb_01 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_02 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_03 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_04 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_05 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_06 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_07 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_08 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_09 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_10 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_11 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_12 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_13 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_14 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_15 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_16 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_17 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_18 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_19 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_20 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_21 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_22 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_23 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_24 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_25 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_26 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_27 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_28 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_29 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_30 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_31 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_32 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_33 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_34 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_35 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_36 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_37 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_38 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_39 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_40 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_41 TOP botb cap_cmim w=5.11u l=5.11u
+xcb_42 TOP botb cap_cmim w=5.11u l=5.11u
+xc0_1 TOP bot0 cap_cmim w=2.53u l=2.53u
+xc1_1 TOP bot1 cap_cmim w=3.6u l=3.6u
 xc2_1 TOP bot2 cap_cmim w=5.11u l=5.11u
-xc2_2 TOP bot2 cap_cmim w=5.11u l=5.11u
 xc3_1 TOP bot3 cap_cmim w=5.11u l=5.11u
 xc3_2 TOP bot3 cap_cmim w=5.11u l=5.11u
-xc3_3 TOP bot3 cap_cmim w=5.11u l=5.11u
-xc3_4 TOP bot3 cap_cmim w=5.11u l=5.11u
 xc4_1 TOP bot4 cap_cmim w=5.11u l=5.11u
 xc4_2 TOP bot4 cap_cmim w=5.11u l=5.11u
 xc4_3 TOP bot4 cap_cmim w=5.11u l=5.11u
 xc4_4 TOP bot4 cap_cmim w=5.11u l=5.11u
-xc4_5 TOP bot4 cap_cmim w=5.11u l=5.11u
-xc4_6 TOP bot4 cap_cmim w=5.11u l=5.11u
-xc4_7 TOP bot4 cap_cmim w=5.11u l=5.11u
-xc4_8 TOP bot4 cap_cmim w=5.11u l=5.11u
+xc5_1 TOP bot5 cap_cmim w=5.11u l=5.11u
+xc5_2 TOP bot5 cap_cmim w=5.11u l=5.11u
+xc5_3 TOP bot5 cap_cmim w=5.11u l=5.11u
+xc5_4 TOP bot5 cap_cmim w=5.11u l=5.11u
+xc5_5 TOP bot5 cap_cmim w=5.11u l=5.11u
+xc5_6 TOP bot5 cap_cmim w=5.11u l=5.11u
+xc5_7 TOP bot5 cap_cmim w=5.11u l=5.11u
+xc5_8 TOP bot5 cap_cmim w=5.11u l=5.11u
 
 .ends orcip_packet
