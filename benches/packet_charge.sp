@@ -1,7 +1,16 @@
-packet_charge: charge of one packet at code 8, the packet alone with SUM held at 0.55 V
+packet_charge: charge of one packet at code 32, the packet alone with SUM held at 0.55 V
 
 * The second of two packets 300 ns apart is measured: the charge that the packet takes out
-* of SUM from 10 ns before its FIRE edge to 10 ns before the next one.
+* of SUM from 10 ns before its FIRE edge to 10 ns before the next one. One transient, since the
+* row's 30 mismatch samples run this deck too; the trim code is set by tb0 to tb5 (code 32 here).
+* Figure: q_pc, the charge at code 32 (pC).
+
+.param tb0 = 0
+.param tb1 = 0
+.param tb2 = 0
+.param tb3 = 0
+.param tb4 = 0
+.param tb5 = 1
 
 vdd vdd 0 {vdd}
 
@@ -26,8 +35,15 @@ rib ib 0 1g
 vfire fires 0 pulse(0 {vdd} 20n 1n 1n 139n 300n)
 rfire fires fire 100
 
-* code 8
-xdut vdd 0 ib fire vref vrst sum 0 0 0 vdd orcip_packet
+* trim code, one bit a pin
+vt0 trim0 0 {vdd*tb0}
+vt1 trim1 0 {vdd*tb1}
+vt2 trim2 0 {vdd*tb2}
+vt3 trim3 0 {vdd*tb3}
+vt4 trim4 0 {vdd*tb4}
+vt5 trim5 0 {vdd*tb5}
+
+xdut vdd 0 ib fire vref vrst sum trim0 trim1 trim2 trim3 trim4 trim5 orcip_packet
 
 .save i(vpsum)
 .control
