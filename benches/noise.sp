@@ -23,7 +23,7 @@ cprst vrst vss 1p
 cpref vref vss 1p
 cpth vth vss 1p
 
-xbias vdd vss ibias vss ib ibc ibo ibp sum sum orcip_bias
+xbias vdd vss ibias vss vss vref out ib ibc ibo ibp sum sum orcip_bias
 ibias ibias vss 1u
 rbias ibias vss 1g
 xint vdd vss ib vcm sum out out orcip_integrator

@@ -18,7 +18,7 @@ vrefref vrefref 0 {1.00 + 0}
 vthref vthref 0 {0.50 + 0}
 
 * fired copy
-xbias vdd vss ibias vss ib ibc ibo ibp sum sum orcip_bias
+xbias vdd vss ibias vss vss vref out ib ibc ibo ibp sum sum orcip_bias
 ibias ibias vss 1u
 rbias ibias vss 1g
 xdut vdd vss ib vcm sum out fb orcip_integrator
@@ -54,7 +54,7 @@ vprobe fb out dc 0 ac 0
 iprobe 0 fb dc 0 ac 0
 
 * copy at rest
-xbias2 vdd vss ibias2 vss ib2 ibc2 ibo2 ibp2 sum2 sum2 orcip_bias
+xbias2 vdd vss ibias2 vss vss vref2 out2 ib2 ibc2 ibo2 ibp2 sum2 sum2 orcip_bias
 ibias2 ibias2 vss 1u
 rbias2 ibias2 vss 1g
 xrest vdd vss ib2 vcm2 sum2 out2 fb2 orcip_integrator

@@ -1,8 +1,10 @@
 Orcip test current: bias block ITEST into the integrator's SUM
-xbias vdd 0 ibias ten ib_ota ib_cmp ib_os ib_pkt itest sum orcip_bias
+* 6-bit mode: the keep-alive flows into SUM as in the core, its gate off
+xbias vdd 0 ibias ten 0 vref out ib_ota ib_cmp ib_os ib_pkt itest sum orcip_bias
 xint vdd 0 ib_ota vcm sum out out orcip_integrator
 vdd vdd 0 {vdd}
 vten ten 0 {vdd}
+vref vref 0 {1.00 + 0}
 
 * bench reference: 1 uA out of IBIAS with 1 GOhm beside it
 ibias ibias 0 1u
