@@ -75,9 +75,9 @@ crossings: rtl merged
 step: rtl merged
 	$(SIGNOFF) sim $(SWEEPS) step step8 --corner slow_trimmed,fast_trimmed --out build/step
 
-# the whole converter in 8-bit mode at typical, 4.0 uA, mid trim: the second valid window
+# the whole converter in 8-bit mode at typical, 4.0 uA, with the trim chosen at typical: the second valid window
 convert8: rtl merged
-	$(SIGNOFF) sim $(SWEEPS) convert8 --corner tt --out build/convert8
+	$(SIGNOFF) sim $(SWEEPS) convert8 --corner tt_trimmed --out build/convert8
 
 # 1.5 and 2 times full scale for a window, then back to 4.0 uA at a window start
 overload: rtl merged

@@ -1,4 +1,4 @@
-Orcip convert in 8-bit mode: the whole core and the counter at 4.0 uA, mid trim, to the second valid 8-bit window
+Orcip convert in 8-bit mode: the whole core and the counter at 4.0 uA, trimmed, to the second valid 8-bit window
 .include $ROOT/benches/include/conditions.spice
 .include $ROOT/benches/include/counter.spice
 .include $ROOT/spice/orcip_core.spice

@@ -241,3 +241,32 @@ held low nothing cleared it, so its switch joined OUT to SUM for the whole run. 
 latch's TRIG output fires the one-shot once and the end of that packet clears it. The bench now
 gives the clamp's own FIRE input one pulse at 1 ns while its comparator input is low; at tt it
 then read Cf 8.04 pF and OUT's swing 0.0004 to 1.196 V.
+
+Trim steps of the 6-bit packet array
+------------------------------------
+The 8-bit mode's trim array was first drawn with a 10 fF and a 20 fF unit (2.53 and 3.6 um of
+MIM) for the two lowest bits. On the extracted packet (bench packet_codes at tt) they weighed
+0.5235 % and 1.0165 % of code 32's charge, where a quarter of a 40 fF unit weighs 0.5017 %:
+each small unit's bottom-plate wiring and switch junctions add about 0.45 and 0.27 fF that do
+not scale with its MIM. Drawn at 2.47 and 3.575 um they weighed 0.5011 % and 1.0035 %, and the
+lone 40 fF unit of TRIM2 (2.0148 %) then made the step from code 3 to 4 the largest, 0.510 %.
+At 2.48 and 3.58 um the largest step reads 0.5053, 0.5090 and 0.5117 % at tt, slow and fast
+(`signoff run signoff/orcip_packet.toml`, extracted): the small units' share moves about 2 %
+across corners with their switches' junctions.
+
+The row trim_step (0.5 % or finer) cannot be met together with trim_range_low (code 0 at
+least 16 % below code 32). Code 0 lies the weight of TRIM5 below code 32, and the 32 steps
+from code 0 to code 32 add up to it, so the largest step is at least 16.05 / 32 = 0.5016 %
+and reaches 0.5 % only with every weight exact. The row stands in signoff/pending with its
+best figure. It bears little on the gain: half a step of 0.512 % leaves at most 0.256 % at
+27 C, against the 0.625 % of the 8-bit gain row.
+
+Time step too small in the gain bench at slow and 0 C
+-----------------------------------------------------
+With the packet's small units at 2.47 and 3.575 um, the gain bench's whole-core run at slow,
+0 C, trim 11 stopped at 1.199 us, at the end of the fifth FIRE pulse, with "timestep too
+small" at VCM. The same deck ran through with any one of abstol 1e-10, chgtol 1e-13, gmin
+1e-11, the default trtol or a 0.5 ns step limit, and those runs' N8 agreed within 0.005 LSB8.
+With the units at 2.48 and 3.58 um the deck runs through on the project's own solver options,
+which are kept, so no figure moved. CI runs every whole-core bench at each corner, so a
+recurrence fails CI and is not skipped.

@@ -200,9 +200,9 @@ GROUPS = {
     "bot0": [(4, 0)],    # 10 fF
 }
 DUMMIES_INSIDE = [(-4, -3), (4, -3), (-4, 3), (4, 3)]
-SIDE = {"bot0": 2.53, "bot1": 3.6}   # MIM side of the small units (um), 5.11 for the rest
+SIDE = {"bot0": 2.48, "bot1": 3.58}   # MIM side of the small units (um), 5.11 for the rest
 # Metal4 track of each group under a unit row, as y above the unit's lower edge: every track
-# under the middle row lies within the 10 fF unit's Metal5 plate (0.69 to 4.42 um)
+# under the middle row lies within the 10 fF unit's Metal5 plate (0.715 to 4.395 um)
 TRACK_Y = {"botb": 0.45, "bot5": 1.2, "bot0": 1.95, "bot1": 2.7, "bot2": 3.45, "bot3": 4.2, "bot4": 4.95}
 
 

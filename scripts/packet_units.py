@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Types out the reference units of spice/orcip_packet.spice: 42 base units, the 10 fF and 20 fF
-units of TRIM0 and TRIM1, and trim groups of 1, 2, 4 and 8 units of 40 fF.
+"""Types out the reference units of spice/orcip_packet.spice: 42 base units, the small
+units of TRIM0 and TRIM1 (a quarter and a half of a 40 fF unit's weight), and trim groups of 1,
+2, 4 and 8 units of 40 fF.
 
 Run with --check to compare the lines with the cell file."""
 
@@ -10,8 +11,8 @@ UNIT = "cap_cmim w=5.11u l=5.11u"
 # (instance prefix, bottom-plate net, count, index format, device)
 GROUPS = (
     ("xcb", "botb", 42, "{:02d}", UNIT),
-    ("xc0", "bot0", 1, "{}", "cap_cmim w=2.53u l=2.53u"),
-    ("xc1", "bot1", 1, "{}", "cap_cmim w=3.6u l=3.6u"),
+    ("xc0", "bot0", 1, "{}", "cap_cmim w=2.48u l=2.48u"),
+    ("xc1", "bot1", 1, "{}", "cap_cmim w=3.58u l=3.58u"),
     ("xc2", "bot2", 1, "{}", UNIT),
     ("xc3", "bot3", 2, "{}", UNIT),
     ("xc4", "bot4", 4, "{}", UNIT),

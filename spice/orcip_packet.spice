@@ -142,8 +142,13 @@ xnl5 bot5 snap sel5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ late phase, through t
 xnt5 sel5 TRIM5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ select switch, far below the fall device
 
 * reference units, one instance a unit for matching; typed out by scripts/packet_units.py. 40 fF units
-* (5.11 um: 39.17 fF of area, 0.82 fF of edge) and, for the two lowest bits, 10.0 fF (2.53 um) and 20.0 fF
-* (3.6 um) units in the array's slots: a quarter and a half of a unit within 0.1 %. Small units rather than
+* (5.11 um: 39.17 fF of area, 0.82 fF of edge) and, for the two lowest bits, 9.6 fF (2.48 um) and 19.8 fF
+* (3.58 um) units in the array's slots. Drawn at 2.53 and 3.6 um (10.0 and 20.0 fF of MIM), they weighed
+* 0.5235 % and 1.0165 % of code 32's charge on the extracted block against 0.5017 % a quarter unit of the
+* 40 fF groups (packet_codes at tt): each small unit's bottom-plate wiring and switch junctions add about
+* 0.45 and 0.27 fF that do not scale with its MIM, so the MIM is drawn smaller. At 2.47 and 3.575 um they
+* weighed 0.5011 % and 1.0035 %, and the lone 40 fF unit of TRIM2 (2.0148 %) made the step from code 3 to 4
+* the largest, 0.510 %; the sides now share that excess between the steps 0-1, 1-2 and 3-4. Small units rather than
 * 40 fF units in series: a series pair or quad leaves a floating middle node with no DC path and its Metal5
 * plate's own capacitance to the substrate, which shortens the series value by several % unseen; a small
 * unit's different edge share moves its weight by a few % of 10 fF (about 0.4 fF, 0.02 % of the packet) and
@@ -190,8 +195,8 @@ xcb_39 TOP botb cap_cmim w=5.11u l=5.11u
 xcb_40 TOP botb cap_cmim w=5.11u l=5.11u
 xcb_41 TOP botb cap_cmim w=5.11u l=5.11u
 xcb_42 TOP botb cap_cmim w=5.11u l=5.11u
-xc0_1 TOP bot0 cap_cmim w=2.53u l=2.53u
-xc1_1 TOP bot1 cap_cmim w=3.6u l=3.6u
+xc0_1 TOP bot0 cap_cmim w=2.48u l=2.48u
+xc1_1 TOP bot1 cap_cmim w=3.58u l=3.58u
 xc2_1 TOP bot2 cap_cmim w=5.11u l=5.11u
 xc3_1 TOP bot3 cap_cmim w=5.11u l=5.11u
 xc3_2 TOP bot3 cap_cmim w=5.11u l=5.11u
