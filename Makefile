@@ -13,7 +13,7 @@ MERGED := $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUTS))
 SWEEPS := sweeps/orcip_sweeps.toml
 CROSSINGS := ss_cold_bcs,ff_hot_low_bcs,ff_hot_low_wcs,ff_hot_wcs
 
-.PHONY: all rtl layout merged rules convert convert8 test check signoff pending sweep-itest crossings step overload noise plots clean
+.PHONY: all rtl layout merged rules convert convert8 test check signoff pending sweep-itest crossings step overload packet-codes packet-mismatch packet-injection noise plots clean
 
 all: rtl
 
@@ -78,6 +78,18 @@ step: rtl merged
 # the whole converter in 8-bit mode at typical, 4.0 uA, with the trim chosen at typical: the second valid window
 convert8: rtl merged
 	$(SIGNOFF) sim $(SWEEPS) convert8 --corner tt_trimmed --out build/convert8
+
+# the packet's width and SUM budgets at each of the 64 trim codes, with the integrator at 7.5 uA
+packet-codes: rtl merged
+	$(SIGNOFF) sim $(SWEEPS) packet_every_code --corner tt,slow,fast -j 3 --out build/packet-codes
+
+# the packet switches' own charge into SUM and the offset's charge, at the trim code
+packet-injection: rtl merged
+	$(SIGNOFF) sim $(SWEEPS) packet_injection --corner tt,slow,fast --out build/packet-injection
+
+# the trim's steps in 30 mismatch samples of the packet at typical
+packet-mismatch: rtl merged
+	$(SIGNOFF) sim sweeps/orcip_packet_sweeps.toml packet_codes --corner tt -j 3 --out build/packet-mismatch
 
 # 1.5 and 2 times full scale for a window, then back to 4.0 uA at a window start
 overload: rtl merged

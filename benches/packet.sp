@@ -1,14 +1,13 @@
-packet: charge, width dependence, SUM step and injection with the integrator at 7.5 uA
+packet: charge, width dependence and SUM step with the integrator at 7.5 uA
 
-* Seven transient runs, each at the period that balances its packet against 7.5 uA, each
+* Five transient runs, each at the period that balances its packet against 7.5 uA, each
 * measured over packets 3 to 5:
 *   1    code 32, VRST 0.55 V: Q(code 32), and from it the code that trims this corner's packet
 *        to 2 pC; the packet holds 168 + code quarter units (10 fF steps)
 *   2, 3 code 63 (the largest fall current) at Tp and at 0.8 Tp
 *   4, 5 the trim code at Tp and at 0.8 Tp; run 4 also gives SUM's rest level
-*   6, 7 the trim code at Tp with VRST at SUM's rest level of run 4, at VREF 1.00 V and 0.90 V,
-*        with reltol 1e-5 and a 0.1 ns step
-* Figures (charges are a packet):
+* The switches' own charge into SUM comes from benches/packet_injection.sp (make
+* packet-injection), which CI does not run. Figures (charges are a packet):
 *   q32_pc, trim_code        run 1's charge, and the code that it asks for
 *   q_pc_c63, q_pc_trim      charge at Tp, code 63 and the trim code (runs 2 and 4)
 *   q_width_pct(_c63, _trim) |Q(Tp) - Q(0.8 Tp)| / Q(Tp) in %; q_width_pct is the larger (row packet_width)
@@ -19,16 +18,6 @@ packet: charge, width dependence, SUM step and injection with the integrator at 
 *   pkt_power_uw             power from VDD (the packet's VDD pin), average over the packets
 *   sum_rest_mv              V(SUM) - V(VRST) at rest in run 4, over the 10 ns before a FIRE edge:
 *                            the integrator's offset as TOP sees it
-*   c_ref_pf                 dQ/dVREF from runs 6 and 7: the selected units
-*   q_inject_fc              Q - c_ref_pf x VREF with VRST at 0.55 V (run 4): all that SUM gives
-*                            beyond the selected units' charge
-*   q_switch_fc              Q - c_ref_pf x VREF with VRST at SUM's rest level (run 6): the
-*                            switches' own charge, with no offset charge in it
-*   q_offset_fc              q_inject_fc - q_switch_fc = Q(run 4) - Q(run 6): the offset charge,
-*                            sum_rest_mv times the whole of TOP's capacitance (every unit and the
-*                            wiring), which the trim takes out with the gain; run 4's coarser step
-*                            puts about 0.1 fC of numerical error in it (slow)
-*   sum_rest_null_mv         V(SUM) - V(VRST) at rest in run 6, what is left of the offset there
 * Positive charge flows out of SUM into the packet.
 
 .param tp = 140n
@@ -186,40 +175,7 @@ foreach k 0 1
   let qw[$k] = abs(100*(qt[$k] - qb/3*1e12)/qt[$k])
 end
 
-* the trim code with VRST at SUM's rest level of run 4 (sum_rest_mv), at VREF 1.00 and 0.90 V
 let sum_rest_mv = rest[1]
-* q_switch_fc is 10 x Q(0.90 V) - 9 x Q(1.00 V): reltol 1e-5 and a 0.1 ns step here hold it
-* within 0.07 fC of reltol 1e-6 and 0.05 ns at slow, where the bench's 1e-4 and 0.2 ns left 0.35 fC
-let vrst_null = 0.55 + sum_rest_mv*1e-3
-alterparam vrst = $&vrst_null
-let per = qt[1]*1e-12/7.5e-6
-let t1 = 20e-9 + 2*per
-let t2 = t1 + 3*per
-let tstop = t2 + 10e-9
-alterparam per = $&per
-alterparam tp = 140n
-reset
-option reltol=1e-5
-tran 0.1n $&tstop
-meas tran qn integ i(vpsum) from=$&t1 to=$&t2
-meas tran vsn avg v(sum) from=$&t2 to=$&tstop
-meas tran vrn avg v(vrst) from=$&t2 to=$&tstop
-let q_null_pc = qn/3*1e12
-let sum_rest_null_mv = 1e3*(vsn - vrn)
-let per = 0.9*q_null_pc*1e-12/7.5e-6
-let t1 = 20e-9 + 2*per
-let t2 = t1 + 3*per
-let tstop = t2 + 10e-9
-alterparam per = $&per
-alterparam vref = 0.9
-reset
-option reltol=1e-5
-tran 0.1n $&tstop
-meas tran qv integ i(vpsum) from=$&t1 to=$&t2
-let c_ref_pf = (q_null_pc - qv/3*1e12)/0.1
-let q_inject_fc = 1e3*(qt[1] - c_ref_pf*1.0)
-let q_switch_fc = 1e3*(q_null_pc - c_ref_pf*1.0)
-let q_offset_fc = q_inject_fc - q_switch_fc
 
 let q_pc_c63 = qt[0]
 let q_width_pct_c63 = qw[0]
@@ -238,6 +194,6 @@ let pkt_power_uw = vecmax(pwr)
 print q32_pc trim_code q_pc_c63 q_width_pct_c63 sum_step_mv_c63 out_low_v_c63
 print q_pc_trim q_width_pct_trim sum_step_mv_trim out_low_v_trim
 print q_width_pct sum_step_mv out_low_v out_peak_v q_sensor_fc pkt_power_uw
-print c_ref_pf q_inject_fc sum_rest_mv q_switch_fc q_offset_fc sum_rest_null_mv
+print sum_rest_mv
 .endc
 .end

@@ -1,4 +1,4 @@
-packet_codes: charge of one packet at each of the 64 trim codes, the packet alone with SUM held at 0.55 V
+packet_codes: the trim's steps and reach from the charge at codes 0, 1, 2, 4, 8, 16, 32 and 63, the packet alone with SUM held at 0.55 V
 
 * The deck of packet_charge.sp (two packets 300 ns apart, the second measured) run at codes 0, 1,
 * 2, 4, 8, 16, 32 and 63. The array is binary-weighted, each bit a group of units on its own

@@ -29,8 +29,10 @@ xcore vdd vss ibias vcm vrst vref vth iin vss vss vss vss vss vss vss trim5 fire
 
 .save v(fire) v(vdd) i(vref)
 .control
-* steps of at most 1 ns: 2 ns steps flipped the one-shot's latch with no input
-tran 2n 30u 0 1n
+* steps of at most 1 ns: 2 ns steps flipped the one-shot's latch with no input. 20 us holds 5 us
+* after the ramp and ten periods of 0.5 us beyond it for the final period: a later settling
+* fails the bench (scripts/startup_settle.py) rather than passing unseen
+tran 2n 20u 0 1n
 let vref_out = -i(vref)
 meas tran vref_out_max max vref_out from=0 to=10u
 * before the first packet (about 7 us) VREF should only charge the bottom plates

@@ -1,18 +1,20 @@
-======================================================
-Orcip: 6-bit integrate-and-fire current-input ADC
-======================================================
+=============================================================
+Orcip: 6-bit and 8-bit integrate-and-fire current-input ADC
+=============================================================
 
-Orcip converts a sensor current of 0 to 8 uA into a 6-bit code every 16 us (62.5 kS/s, 125
-nA a code). It is built on IHP SG13G2 with 1.2 V MOS devices and cap_cmim capacitors and runs
-from 1.08 to 1.32 V at 0 to 85 C.
+Orcip converts a sensor current of 0 to 8 uA into a code at the end of every counting window.
+In 6-bit mode a window is 16 us and the code runs from 0 to 63 (62.5 kS/s, 125 nA a code); in
+8-bit mode a window is 64 us and the code runs from 0 to 255 (15.625 kS/s, 31.25 nA a code).
+It is built on IHP SG13G2 with 1.2 V MOS devices and cap_cmim capacitors and runs from 1.08
+to 1.32 V at 0 to 85 C.
 
 The sensor current integrates without pause on the 8 pF feedback capacitor of a Miller
 integrator, so the integrator's output OUT ramps down. When OUT falls below VTH a
 continuous-time comparator triggers a one-shot, and the one-shot's pulse (FIRE, about 136 ns)
 makes the packet block take one 2 pC packet (2 pF x VREF) out of the summing node. OUT steps
-back up by 0.25 V and nothing is reset. A counter counts the pulses in a window of 64 cycles
-of the 4 MHz clock; that count is the code, and the charge left on the integrator at a window
-end is carried into the next window, so no input charge is lost between codes.
+back up by 0.25 V and nothing is reset. A counter counts the pulses in a window of 64 or 256
+cycles of the 4 MHz clock; that count is the code, and the charge left on the integrator at a
+window end is carried into the next window, so no input charge is lost between codes.
 
 .. contents::
    :local:
@@ -67,7 +69,7 @@ Pins
 ====
 
 The analog core (``spice/orcip_core.spice``) and the counter (``rtl/orcip_counter.sv``) are
-joined by FIRE and TESTEN.
+joined by FIRE, TESTEN and MODE8.
 
 .. list-table::
    :header-rows: 1
@@ -96,16 +98,18 @@ joined by FIRE and TESTEN.
      - 0.55 V, the rest level of the packet capacitor's top plates
    * - VREF
      - reference
-     - 1.00 V. Each packet takes Cref x VREF from it, 2.00 pC at trim 8 (1.68 to 2.28 pC
-       over the trim codes), so its average current equals the input current, 7.5 uA at
-       7.5 uA in. The figures below hold with 100 Ohm and 1 pF at the pin
+     - 1.00 V. Each packet takes Cref x VREF from it, 2.00 pC at trim code 32 (1.68 to
+       2.31 pC over the trim codes), so its average current equals the input current. The
+       keep-alive's gate in 8-bit mode is a divider from VREF. The figures below hold with
+       100 Ohm and 1 pF at the pin
    * - VTH
      - reference
      - 0.50 V, the comparator's threshold on OUT
-   * - TRIM0 to TRIM3
+   * - TRIM0 to TRIM5
      - digital in, static
-     - trim code: the packet takes 42 + code units of 40 fF, so code 8 gives 2.00 pF and each
-       step is 2 %
+     - trim code, 0 to 63: the packet takes 168 + code units of 10 fF (a quarter of its
+       40 fF unit), so code 32 gives 2.00 pF and each step is 0.5 % of it (-16 % at code 0,
+       +15.5 % at code 63)
    * - OUT
      - analog out
      - the integrator's output, for observation only; it moves between 0.41 and 0.78 V
@@ -118,12 +122,15 @@ joined by FIRE and TESTEN.
    * - TEST
      - digital in
      - test mode request, taken at a window end
-   * - CODE[9:0], VALID
+   * - MODE8
+     - digital in
+     - 8-bit mode request, taken at a window end
+   * - CODE[11:0], VALID
      - digital out
      - the code of the last window, with VALID high for one CLK cycle
-   * - TEST_EN
+   * - TEST_EN, MODE8_EN
      - digital out
-     - the window's mode; drives the core's TESTEN
+     - the window's modes; they drive the core's TESTEN and MODE8
 
 Power-on
 --------
@@ -132,38 +139,58 @@ Every reference (VCM, VRST, VREF, VTH) and the bias current must come up with VD
 exceed it: a reference above VDD forward-biases the n-wells of the switches that it reaches.
 The core starts by itself, and at 4.0 uA the pulse period is within 1 % of its final value
 as soon as a 10 us supply ramp ends. RST_N must be pulsed low once VDD is up; the counter
-releases it on CLK. After RST_N rises, the first window gives no code, and the first VALID
-comes at the end of the second window.
+releases it on CLK in 6-bit mode. After RST_N rises, the first window gives no code, and the
+first VALID comes at the end of the second window.
 
 Normal operation
 ================
 
-With TEST low, a window is 64 CLK cycles (16 us). At each window end the counter gives the
-number of FIRE pulses since the last window end as CODE, saturated at 63, with VALID high
-for one cycle. The code is N = I x 16 us / Q rounded up or down, where the residue of each
-window is carried into the next. So the codes of K windows in a row add up to K x N within 1:
-a steady input whose N is 32.2 gives 32 in four windows of five and 33 in the fifth.
+With TEST and MODE8 low, a window is 64 CLK cycles (16 us). At each window end the counter
+gives the number of FIRE pulses since the last window end as CODE, saturated at 63, with
+VALID high for one cycle. The code is N = I x 16 us / Q rounded up or down, where the residue
+of each window is carried into the next. So the codes of K windows in a row add up to K x N
+within 1: a steady input whose N is 32.2 gives 32 in four windows of five and 33 in the
+fifth.
 
-The trim is chosen once a die at 27 C: with 7.5 uA into IIN, the code whose mean count is
-nearest 60 (the converter's gain search, ``scripts/gain_trim.py``, starts at code 8, computes
-the code that the count asks for and tries its neighbour). A 20 nA keep-alive from the bias
-block flows into IIN at every input, so that a zero or slightly reversed sensor current still
-fires now and then; it adds 0.16 to 0.18 LSB of offset.
+The trim is chosen once a die at 27 C in 8-bit mode, whose gain row is the tighter: with
+7.5 uA into IIN, the code whose count is nearest 240. The gain search
+(``scripts/gain_trim.py``) runs code 32, computes the code that its count asks for (the
+packet at code c is 0.84 + 0.005 c of its value at code 32) and tries that code's neighbour on
+the side of 240. The 6-bit mode keeps the same trim. A 20 nA keep-alive from the bias block
+flows into IIN at every input in 6-bit mode, so that a zero or slightly reversed sensor
+current still fires now and then; it adds 0.16 to 0.18 LSB of offset.
 
-An input above full scale saturates the code at 63. The one-shot then fires again as soon as
-it rearms, and a clamp joins OUT to SUM in the rearm gap after any packet that ended with
-OUT still below VTH, so the first window back in range reads right.
+An input above full scale saturates the code. The one-shot then fires again as soon as it
+rearms, and a clamp joins OUT to SUM in the rearm gap after any packet that ended with OUT
+still below VTH, so the first window back in range reads right.
+
+8-bit mode
+==========
+
+With MODE8 high a window is 256 CLK cycles (64 us) and the code runs from 0 to 255, 31.25 nA
+a code. MODE8 obeys the rules of TEST: it is synchronised to CLK, takes effect at the window
+end that follows, the first window after a change gives no code, and each VALID code carries
+the mode of the window that it counted (MODE8_EN changes one clock after that window's
+VALID). The count is held in a 14-bit Gray counter, so the 8192 pulses of a 4096-cycle window
+at the fastest retrigger (125 ns) do not wrap it.
+
+The analog path is the same as in 6-bit mode, but the keep-alive would add 0.67 LSB8 of
+offset. In 8-bit mode MODE8 turns it into a gated current: it flows only while OUT is above a
+gate at about 0.81 V (17/21 of VREF, with hysteresis), above OUT's highest peak in normal
+operation (0.78 V). A zero or slightly reversed input lets OUT rise to the gate, where the
+keep-alive holds it, so the loop never stalls and a step from zero is counted from the gate.
+In range the gate is closed and only its switch's leakage reaches SUM.
 
 Test mode
 =========
 
 TEST is synchronised to CLK and takes effect at the window end that follows. In test mode a
-window is 1024 cycles (256 us), TEST_EN is high and the bias block adds its 4.0 uA test
-current into IIN. With no sensor current the code is 4.0 uA x 256 us / 2 pC = 512, plus 2.5
-to 2.9 counts of keep-alive, and it saturates at 1023. The first window after a change of
-mode gives no code. Each VALID code carries the mode of the window that it counted: TEST_EN
-changes one clock after that window's VALID, so the last normal window before test mode comes
-out as a normal code and the first test code as a test code.
+window is 16 times as long (1024 cycles in 6-bit mode, 4096 in 8-bit mode), TEST_EN is high
+and the bias block adds its 4.0 uA test current into IIN. With no sensor current the code is
+4.0 uA x 256 us / 2 pC = 512 in 6-bit test mode, plus about 2.7 counts of keep-alive, and
+4.0 uA x 1024 us / 2 pC = 2048 in 8-bit test mode, where the keep-alive is gated off. Test
+codes saturate at 1023 and 4095. The first window after a change of mode gives no code, and
+each VALID code carries the mode of the window that it counted.
 
 Results
 =======

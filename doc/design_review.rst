@@ -428,7 +428,11 @@ circuit was simulated. Each finding changed the plan; none eases a limit.
      - A 6-bit trim of 0.5 % steps (a 10 fF and a 20 fF unit, then 1, 2, 4 and 8 units of
        40 fF), -16 % to +15.5 % around code 32.
      - ``gain`` bench: gain_error8 at every corner and at 0, 27 and 85 C; ``packet`` bench
-       at the worst codes.
+       at code 32 and at the trim code; ``packet_codes`` in ``signoff/orcip_packet.toml``:
+       each bit's weight at every corner, rows trim_step, trim_monotonic, trim_range_low and
+       trim_range_high. trim_step is unmet (0.51 % against 0.5 %) and stands in
+       signoff/pending: with code 32 as reference, 0.5 % steps and a reach of 16 % below mid
+       hold together only with every weight exact (doc/failures.rst).
    * - R26
      - serious (CI)
      - A trim search over every code would run about 33 whole-core points a corner and
@@ -436,7 +440,10 @@ circuit was simulated. Each finding changed the plan; none eases a limit.
      - The search stays on the code computed from the mid code's rate and its neighbours at
        27 C and reuses it at 0 and 85 C; convert8 is a make target with its result
        recorded.
-     - ``.ci/run``'s printed CPU time; ``make convert8`` recorded in the README.
+     - ``.ci/run``'s printed CPU time; ``make convert8`` recorded in the README. The
+       added runs took CI to about 202 CPU-minutes, so the gain, model, linearity, startup
+       and packet benches' records were shortened where runs show that no figure moves by
+       more than a tenth of its margin (README, "Getting started").
    * - R27
      - serious
      - The offset8 budget left out the OTA's mismatch offset over 1 MOhm and a new keep-alive
@@ -444,7 +451,9 @@ circuit was simulated. Each finding changed the plan; none eases a limit.
      - In 8-bit mode the keep-alive flows only while OUT is above its band; the test
        current's leakage when off <= 2 nA and the keep-alive switch's <= 1 nA at 85 C.
      - offset8 and ota_offset rows; itest_leakage (<= 2 nA) and keepalive_switch_leakage
-       (<= 1 nA), every corner.
+       (<= 1 nA), every corner; keepalive_gate (0.79 to 0.88 V on OUT, above the band) and
+       keepalive8 (the gated keep-alive's current above the gate), every corner, from the
+       ``itest_sweep`` bench.
    * - R28
      - serious (mode change)
      - A keep-alive gated by OUT parks OUT at the gate (about 0.81 V) at zero input, adding

@@ -261,12 +261,25 @@ and reaches 0.5 % only with every weight exact. The row stands in signoff/pendin
 best figure. It bears little on the gain: half a step of 0.512 % leaves at most 0.256 % at
 27 C, against the 0.625 % of the 8-bit gain row.
 
-Time step too small in the gain bench at slow and 0 C
+Time step too small in whole-core runs at slow and 0 C
 -----------------------------------------------------
 With the packet's small units at 2.47 and 3.575 um, the gain bench's whole-core run at slow,
 0 C, trim 11 stopped at 1.199 us, at the end of the fifth FIRE pulse, with "timestep too
 small" at VCM. The same deck ran through with any one of abstol 1e-10, chgtol 1e-13, gmin
-1e-11, the default trtol or a 0.5 ns step limit, and those runs' N8 agreed within 0.005 LSB8.
-With the units at 2.48 and 3.58 um the deck runs through on the project's own solver options,
-which are kept, so no figure moved. CI runs every whole-core bench at each corner, so a
-recurrence fails CI and is not skipped.
+1e-11, the default trtol or a 0.5 ns step limit, and those runs' N8 agreed within 0.005
+LSB8; with abstol alone N8 moved by 0.0002 LSB8. With the units at 2.48 and 3.58 um that deck
+ran through, but the model_range bench's run at 4 uA, slow, 0 C stopped at its operating
+point (timestep too small at the initial time point). Only raising the iteration limits
+(itl1 and itl2 500, itl4 50) got it through. signoff/orcip.toml now sets abstol 1e-10 and
+those limits for every bench; both failing decks run through with them.
+
+Packet width at slow after the redraw
+-------------------------------------
+The first whole run on the redrawn packet (run A, commit 774a2c7) missed packet_width at slow:
+0.141 % at the trim code and 0.115 % at code 63, against 0.1 %, where the earlier layout read
+0.003 %. A bench that probed the packet's own nets at code 0 showed the late phase firing 92.5
+ns after FIRE at slow (78.8 at tt, 72.7 at fast), so its step settled through the loop only 20
+ns before 0.8 Tp. The redraw's table-driven tracks carry the late ramp's node through four
+channels, 24 fF of wiring against the 11 fF that the 75 fF ramp capacitor was sized for. The
+capacitor is now 6 um square (55 fF), and the packet bench reads 0.0029, 0.0172 and 0.0055 %
+at tt, slow and fast, with SUM's step unchanged (60.9 mV at fast).

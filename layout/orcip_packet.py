@@ -146,7 +146,7 @@ SLICES = [
 ]
 
 # delay capacitors, above channel A: (name, side um, top plate net); bottom plates on VSS
-DELAY_CAPS = [("d1s1c", 2.0, "d_n1"), ("d1s2c", 2.0, "d_n4"), ("l1c", 7.0, "l_n1")]
+DELAY_CAPS = [("d1s1c", 2.0, "d_n1"), ("d1s2c", 2.0, "d_n4"), ("l1c", 6.0, "l_n1")]
 
 # ---- tracks: channel -> its tracks from the row outwards; a track holds one net, or several
 # whose spans lie at least 1 um apart. TOP lies between two VSS tracks in C and in A. -----------

@@ -2,12 +2,14 @@
 """The datasheet's curves, from the folder of one sign-off run (build/signoff/orcip/spec):
 
   transfer.png   code against input current, and DNL of each code, on the model's slow ramp
-                 (model bench at tt)
+                 in 6-bit mode (model bench at tt)
+  transfer8.png  the same in 8-bit mode, 16 windows a code
   rate.png       count N (pulse rate x 16 us) against input current on the whole transistor
-                 core with the four drawn blocks extracted (linearity bench at tt)
-  packet.png     FIRE, SUM and OUT through one packet at trim 8 with 7.5 uA in, integrator
+                 core with the drawn blocks extracted (linearity bench at tt)
+  packet.png     FIRE, SUM and OUT through one packet at mid trim with 7.5 uA in, integrator
                  and packet extracted (the model bench's packet run at tt)
-  spectrum.png   spectrum of the fine code of the model's sine at -0.5 dBFS (model bench at tt)
+  spectrum.png   spectrum of the counter's codes of the model's sine at -0.5 dBFS, and of the
+                 fine code interpolated from the pulse times (model bench at tt)
 
 Usage: python3 scripts/datasheet_plots.py RUN_FOLDER OUT_FOLDER [CORNER]
 """
@@ -61,6 +63,28 @@ def transfer(run, out):
     save(figure, os.path.join(out, "transfer.png"))
 
 
+def transfer8(run, out):
+    codes = figures.read_numbers(os.path.join(run, "ramp8", "codes.txt"), int)
+    windows = model_bench.RAMP8_WINDOWS
+    current_ua = [8.0 * (j + 1.5) / windows for j in range(len(codes))]
+    worst, widths = figures.dnl(codes, 256)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
+    left.plot(current_ua, codes, drawstyle="steps-post", linewidth=0.8)
+    left.plot([0, 8], [0, 256], "--", linewidth=0.6, color="grey", label="ideal, 31.25 nA a code")
+    left.set_xlabel("input current (uA)")
+    left.set_ylabel("code")
+    left.set_title("model, 8-bit mode, slow ramp, 16 windows a code")
+    left.legend(loc="upper left", fontsize=8)
+    left.grid(alpha=0.3)
+    right.bar(range(1, 1 + len(widths)), widths, width=0.8)
+    right.set_xlabel("code")
+    right.set_ylabel("DNL (LSB8)")
+    right.set_title(f"DNL, worst {worst:.3f} LSB8")
+    right.set_ylim(-0.5, 0.5)
+    right.grid(alpha=0.3)
+    save(figure, os.path.join(out, "transfer8.png"))
+
+
 def rate(run, vdd, out):
     points = rate_fit.counts(run, vdd)
     currents = [current * 1e6 for current in points]
@@ -101,22 +125,31 @@ def packet(run, out):
     save(figure, os.path.join(out, "packet.png"))
 
 
+def spectrum_db(values, cycles):
+    values = numpy.asarray(values, dtype=float) - numpy.mean(values)
+    power = numpy.abs(numpy.fft.rfft(values)) ** 2
+    return 10 * numpy.log10(numpy.maximum(power / power[cycles], 1e-20))
+
+
 def spectrum(run, out):
-    times = figures.read_numbers(os.path.join(run, "sine", "fire.txt"), float)
     windows, cycles = model_bench.SINE_WINDOWS, model_bench.SINE_CYCLES
+    codes = model_bench.first_codes(os.path.join(run, "sine", "codes.txt"), windows)
+    enob, _ = figures.enob(codes, cycles)
+    times = figures.read_numbers(os.path.join(run, "sine", "fire.txt"), float)
     stamped = figures.quantise(times, model_bench.STAMP_NS)
     fine = figures.fine_codes(stamped, model_bench.WINDOW_NS, model_bench.WINDOW_NS, windows)
-    enob, _ = figures.enob(fine, cycles)
-    values = numpy.asarray(fine) - numpy.mean(fine)
-    power = numpy.abs(numpy.fft.rfft(values)) ** 2
-    power_db = 10 * numpy.log10(numpy.maximum(power / power[cycles], 1e-20))
-    frequency_khz = numpy.arange(len(power)) * 62.5 / windows
+    enob_fine, _ = figures.enob(fine, cycles)
+    frequency_khz = numpy.arange(windows // 2 + 1) * 62.5 / windows
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(frequency_khz[1:], power_db[1:], linewidth=0.5)
+    axis.plot(frequency_khz[1:], spectrum_db(fine, cycles)[1:], linewidth=0.5, color="C1",
+              label=f"fine code from the pulse times (project figure): {enob_fine:.2f} bit")
+    axis.plot(frequency_khz[1:], spectrum_db(codes, cycles)[1:], linewidth=0.5, color="C0",
+              label=f"counter's codes (enob row): {enob:.2f} bit")
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("dB to the signal")
-    axis.set_title(f"model, fine code, sine at -0.5 dBFS: ENOB {enob:.2f} bit")
+    axis.set_title("model, sine at -0.5 dBFS, 4096 windows")
     axis.set_ylim(-120, 5)
+    axis.legend(loc="lower right", fontsize=8)
     axis.grid(alpha=0.3)
     save(figure, os.path.join(out, "spectrum.png"))
 
@@ -129,6 +162,7 @@ def main(argv):
     os.makedirs(out, exist_ok=True)
     model_run = os.path.join(run, "model", corner)
     transfer(model_run, out)
+    transfer8(model_run, out)
     packet(model_run, out)
     spectrum(model_run, out)
     rate(os.path.join(run, "linearity", corner), {"tt": 1.2, "slow": 1.08, "fast": 1.32}[corner], out)

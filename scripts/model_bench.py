@@ -9,7 +9,7 @@ stay in $SIGNOFF_DIR. Nothing is cached: each run simulates all that it prints. 
 to standard output.
 
   model_bench.py          the model bench: trim from the model, the core and the model at
-                          7.5 uA (pulses 3 to 8), ramps in 6-bit and 8-bit mode, the sine
+                          7.5 uA (pulses 2 to 3), ramps in 6-bit and 8-bit mode, the sine
   model_bench.py range    the model's rate against the core's at 0.5, 2 and 4 uA, mid trim,
                           6-bit mode, pulses 1 to 3 after OUT starts at 0.6 V (R20)
 
@@ -25,11 +25,13 @@ Parameters (model/orcip_model.sv):
   tau_clamp               clamp bench (benches/clamp.sp): the share of OUT - SUM that the switch
                           removes while it is closed in a 15 ns rearm gap
   Q_eff(code), tau        integrator, packet, bias and sensor at 7.5 uA, a bench pulse of this
-                          corner's Tp at the period that balances each code
-                          (benches/include/model_packets.spice), run at codes 0, 1, 2, 4, 8,
-                          16 and 32; the binary-weighted array's other codes are their sums,
-                          Q(code) = Q(0) + sum over its bits of (Q(bit) - Q(0))
-The trim is the code whose model count N8 at 7.5 uA lies nearest 240 at this corner.
+                          corner's Tp at the period that balances the code
+                          (benches/include/model_packets.spice), run at code 32; the other
+                          codes follow the design's law, Q(code) = Q(32) (0.84 + 0.005 code) /
+                          1.0, until the code that a run uses is measured in its own deck
+The trim is the code whose model count N8 at 7.5 uA lies nearest 240 at this corner, with the
+law's charges; the model bench then measures that code's charge, and its runs use it. The
+trim's real steps are held by the packet's own rows (benches/packet_codes.sp).
 """
 
 import math
@@ -50,11 +52,10 @@ SUM_V = 0.55         # SUM at VCM, where the clamp takes OUT
 BITS = 6
 CODES = range(1 << BITS)
 MID_CODE = 32
-MEASURED_CODES = (0, 1, 2, 4, 8, 16, 32)
 WAVE_CODE = 32                    # its FIRE, SUM and OUT are kept for the datasheet's plot
 Q_MID_C = 2e-12
 BASE_SHARE, STEP_SHARE = 0.84, 0.005   # the packet at code c is (0.84 + 0.005 c) of its mid value
-PACKETS, FIRST_SAMPLE = 6, 2      # FIRE pulses a code; OUT read before pulses 2 to 6
+PACKETS, FIRST_SAMPLE = 4, 2      # FIRE pulses a code; OUT read before pulses 2 to 4
 TDEL_S = 30e-9                    # first FIRE rise in the packet deck
 GAP_NS = 15.0                     # the clamp bench's rearm gap between FIRE's half crossings
 RAMP_WINDOWS = 64 * 64            # 6-bit mode: 64 windows a code
@@ -108,7 +109,7 @@ def period_of(code):
 
 
 def packet_deck(header, netlist, tp_s, i_off_a, cf_f, codes):
-    """Integrator, packet, bias and sensor at 7.5 uA: OUT before pulses 2 to 6 and the packet's rise, each code."""
+    """Integrator, packet, bias and sensor at 7.5 uA: OUT before pulses 2 to 4 and the packet's rise, each code."""
     slope = (INPUT_A + i_off_a) / cf_f
     blocks = []
     for code in codes:
@@ -147,10 +148,20 @@ def clamp_tau(recovered_pct, close_ns, open_ns):
     return -closed_ns * 1e-9 / math.log(1 - share)
 
 
-def parameters(folder, header, netlist, codes=MEASURED_CODES):
+def packet_charges(folder, name, header, netlist, tp_s, i_off_a, cf_f, codes):
+    """Q_eff and the rise's time constant of each code, from OUT's steps in the packet deck."""
+    names = [f"out_step_{code}" for code in codes] + [f"tau_{code}" for code in codes]
+    packets = printed(run_ngspice(folder, name, packet_deck(header, netlist, tp_s, i_off_a, cf_f, codes)),
+                      names, "packet bench")
+    # Cf dV_OUT over one period = Q_eff - (I_in + I_off) x period
+    measured = {code: cf_f * packets[f"out_step_{code}"] + (INPUT_A + i_off_a) * period_of(code) for code in codes}
+    return measured, {code: packets[f"tau_{code}"] for code in codes}
+
+
+def parameters(folder, header, netlist):
     """Every parameter of the model at this corner, from its block benches. The packet deck runs
-    the codes asked for; with the mid code alone (the range bench) every code's charge follows
-    the design's law from it, and only the mid code may then be simulated."""
+    the mid code, and every code's charge follows the design's law from it; a bench that runs
+    another code measures that code's charge itself (measure_code)."""
     oneshot = printed(run_ngspice(folder, "oneshot", deck_of("oneshot_timing.sp", header, netlist)),
                       ["tp_ns", "trearm_ns"], "one-shot bench")
     comparator = printed(run_ngspice(folder, "comparator", deck_of("comparator.sp", header, netlist)),
@@ -163,9 +174,7 @@ def parameters(folder, header, netlist, codes=MEASURED_CODES):
     membrane = printed(run_ngspice(folder, "membrane", deck_of("model_membrane.sp", header, netlist)),
                        ["cf_pf", "ioff_na", "out_min_v", "out_max_v"], "membrane bench")
     tp_s, cf_f, i_off_a = oneshot["tp_ns"] * 1e-9, membrane["cf_pf"] * 1e-12, membrane["ioff_na"] * 1e-9
-    names = [f"out_step_{code}" for code in codes] + [f"tau_{code}" for code in codes]
-    packets = printed(run_ngspice(folder, "packets", packet_deck(header, netlist, tp_s, i_off_a, cf_f, codes)),
-                      names, "packet bench")
+    measured, taus = packet_charges(folder, "packets", header, netlist, tp_s, i_off_a, cf_f, (MID_CODE,))
     params = {
         "cf_f": cf_f, "vth_v": VTH_V, "out_min_v": membrane["out_min_v"],
         "out_max_v": membrane["out_max_v"], "out_start_v": gain_trim.OUT_START_V, "i_off_a": i_off_a,
@@ -175,27 +184,25 @@ def parameters(folder, header, netlist, codes=MEASURED_CODES):
         "td_cmp_s": comparator["delay_ns"] * 1e-9,
         "td_os_s": (comparator["fire_ns"] - comparator["delay_ns"]) * 1e-9,
         "tp_s": tp_s, "trearm_s": oneshot["trearm_ns"] * 1e-9,
-        "tau_s": sum(packets[f"tau_{code}"] for code in codes) / len(codes),
+        "tau_s": sum(taus.values()) / len(taus),
         "sum_v": SUM_V,
         "tau_clamp_s": clamp_tau(clamp["recovered_pct"], clamp["close_ns"], clamp["open_ns"]),
     }
-    measured = {}
-    for code in codes:
-        # Cf dV_OUT over one period = Q_eff - (I_in + I_off) x period
-        measured[code] = cf_f * packets[f"out_step_{code}"] + (INPUT_A + i_off_a) * period_of(code)
-    if tuple(codes) == MEASURED_CODES:
-        params.update({f"q_eff_{code}": packet_charge(measured, code) for code in CODES})
-    elif tuple(codes) == (MID_CODE,):
-        params.update({f"q_eff_{code}": measured[MID_CODE] * (BASE_SHARE + STEP_SHARE * code)
-                       / (BASE_SHARE + STEP_SHARE * MID_CODE) for code in CODES})
-    else:
-        raise measure.MeasureError(f"no rule gives every code's charge from codes {codes}")
+    params.update({f"q_eff_{code}": measured[MID_CODE] * (BASE_SHARE + STEP_SHARE * code)
+                   / (BASE_SHARE + STEP_SHARE * MID_CODE) for code in CODES})
     return params
 
 
-def packet_charge(measured, code):
-    """Q_eff of a trim code from the charges measured at code 0 and at each bit alone."""
-    return measured[0] + sum(measured[1 << bit] - measured[0] for bit in range(BITS) if code >> bit & 1)
+def measure_code(folder, header, netlist, params, code):
+    """Measures the charge of one more code in its own packet deck and puts it, with its rise's
+    time constant, into params."""
+    if code == MID_CODE:
+        return params
+    measured, taus = packet_charges(folder, f"packets_{code}", header, netlist, params["tp_s"],
+                                    params["i_off_a"], params["cf_f"], (code,))
+    params = dict(params, **{f"q_eff_{code}": measured[code]})
+    params["tau_s"] = (params["tau_s"] + taus[code]) / 2
+    return params
 
 
 def model_count(params, code, current_a, keep=True):
@@ -261,11 +268,13 @@ def first_codes(path, count):
 
 def main_model(folder, header, netlist, vdd, temp):
     params = parameters(folder, header, netlist)
-    params_path = os.path.join(folder, "model.params")
-    write_params(params_path, params, "OUT starts at 0.7 V")
     code = gain_trim.choose({code: 4 * model_count(params, code, INPUT_A, keep=False) for code in CODES})
+    params = measure_code(folder, header, netlist, params, code)
+    params_path = os.path.join(folder, "model.params")
+    write_params(params_path, params, f"q_eff_{MID_CODE} and q_eff_{code} are measured, the other codes follow "
+                 f"the design's law from q_eff_{MID_CODE}; OUT starts at {gain_trim.OUT_START_V} V")
 
-    # the whole transistor core and the model at 7.5 uA, the same trim, 6-bit mode, pulses 3 to 8
+    # the whole transistor core and the model at 7.5 uA, the same trim, 6-bit mode, pulses 2 to 3
     # from OUT = 0.7 V
     count_core = gain_trim.count_at(code, temp, folder, header, netlist, vdd, mode8=False)
     binary = compile_model(folder)
@@ -319,7 +328,7 @@ def main_model(folder, header, netlist, vdd, temp):
 
 
 def main_range(folder, header, netlist, vdd, temp):
-    params = parameters(folder, header, netlist, codes=(MID_CODE,))
+    params = parameters(folder, header, netlist)
     params["out_start_v"] = RANGE_START_V
     params_path = os.path.join(folder, "model.params")
     write_params(params_path, params, f"only q_eff_{MID_CODE} is measured, the runs are at code {MID_CODE}; "

@@ -16,7 +16,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import orcip_measure as measure  # noqa: E402
 
-FIRST_PULSE, LAST_PULSE = 2, 4
+# the period from pulse 2 to 3: over the linearity runs at every corner it agreed with the mean
+# period from pulse 2 to 4 within 0.001 %
+FIRST_PULSE, LAST_PULSE = 2, 3
 POINTS = 9
 MODE8_POINT = "fire8_7500.txt"
 

@@ -56,7 +56,7 @@ xi4 n5 out vdd vss packet_inv
 xp n1 in vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ fast reset
 xn n1 in mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch above the current leg
 xs mid nb vss vss sg13_lv_nmos w=1u l=1u ng=1 $ 1 uA from the 1 uA diode
-xc n1 vss cap_cmim w=7u l=7u $ 75 fF, with ~11 fF of wiring: 50 to 70 ns to the weak inverter's threshold
+xc n1 vss cap_cmim w=6u l=6u $ 55 fF: with the drawn 24 fF of wiring and the gates, 50 to 70 ns to the weak inverter's threshold
 xip n2 n1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ weak: the slow ramp passes mid-rail with about 1 uA of crowbar
 xin n2 n1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 $ weak: the slow ramp passes mid-rail with about 1 uA of crowbar
 xi2 n2 outn vdd vss packet_slowinv

@@ -10,19 +10,6 @@ import model_bench as bench  # noqa: E402
 from orcip_measure import MeasureError  # noqa: E402
 
 
-def test_charge_of_each_code_from_its_bits():
-    measured = {0: 1.0, 1: 1.25, 2: 1.5, 4: 3.0, 8: 5.0, 16: 11.0, 32: 21.0}
-    assert bench.packet_charge(measured, 0) == 1.0
-    assert bench.packet_charge(measured, 32) == 21.0
-    # 1 + 0.25 + 0.5 + 2 + 4 + 10 + 20
-    assert bench.packet_charge(measured, 63) == pytest.approx(37.75)
-    # bits 1 and 4: 1 + 0.5 + 10; a reversed bit order (bits 4 and 1 read as 1 and 4) would give
-    # 1 + 2 + 0.5, and bits 0 and 5 would give 1 + 0.25 + 20
-    assert bench.packet_charge(measured, 18) == pytest.approx(11.5)
-    # the highest bit alone
-    assert bench.packet_charge(measured, 33) == pytest.approx(21.25)
-
-
 def test_clamp_time_constant_from_the_recovered_share():
     # closed 15 - 2 + 3 = 16 ns; 1 - exp(-16 / 8) = 86.466 % recovered
     assert bench.clamp_tau(86.4665, 2.0, 3.0) == pytest.approx(8e-9, rel=1e-4)
@@ -58,7 +45,7 @@ def test_mid_code_alone_gives_each_code_by_the_design_law(monkeypatch):
     }
     monkeypatch.setattr(bench, "run_ngspice", lambda folder, name, text: printed[name])
     monkeypatch.setattr(bench, "deck_of", lambda *args: "")
-    params = bench.parameters("unused", "", "unused", codes=(32,))
+    params = bench.parameters("unused", "", "unused")
     q32 = (7.5e-6 + 2e-9) * 2e-12 / 7.5e-6
     assert params["q_eff_32"] == pytest.approx(q32)
     assert params["q_eff_0"] == pytest.approx(q32 * 0.84)
@@ -69,8 +56,35 @@ def test_mid_code_alone_gives_each_code_by_the_design_law(monkeypatch):
     assert params["td_cmp_s"] == pytest.approx(10e-9)
     assert params["td_os_s"] == pytest.approx(6e-9)
     assert params["tau_clamp_s"] == pytest.approx(8e-9, rel=1e-4)
+
+
+def test_trim_code_is_measured_in_its_own_deck(monkeypatch):
+    params = {"tp_s": 140e-9, "i_off_a": 2e-9, "cf_f": 8e-12, "tau_s": 1e-8, "q_eff_28": 1.0, "q_eff_32": 2e-12}
+    decks = []
+
+    def run(folder, name, text):
+        decks.append(name)
+        # OUT rises 5 mV a period: the packet gives 40 fC more than the input takes
+        return "out_step_28 = 0.005\ntau_28 = 3e-8\n"
+
+    monkeypatch.setattr(bench, "run_ngspice", run)
+    measured = bench.measure_code("unused", "", "unused", params, 28)
+    period = 2e-12 * (0.84 + 0.005 * 28) / 7.5e-6
+    assert measured["q_eff_28"] == pytest.approx(8e-12 * 0.005 + (7.5e-6 + 2e-9) * period)
+    assert measured["tau_s"] == pytest.approx(2e-8)
+    assert measured["q_eff_32"] == 2e-12
+    assert decks == ["packets_28"]
+    # the mid code is measured already: no deck runs
+    assert bench.measure_code("unused", "", "unused", params, 32) is params
+    assert decks == ["packets_28"]
+
+
+@pytest.mark.parametrize("log", ["", "out_step_28 = 0.005\n", "out_step_28 = 0.005\ntau_28 = fast\n"])
+def test_trim_code_deck_without_its_figures_fails(monkeypatch, log):
+    params = {"tp_s": 140e-9, "i_off_a": 2e-9, "cf_f": 8e-12, "tau_s": 1e-8}
+    monkeypatch.setattr(bench, "run_ngspice", lambda folder, name, text: log)
     with pytest.raises(MeasureError):
-        bench.parameters("unused", "", "unused", codes=(0, 32))
+        bench.measure_code("unused", "", "unused", params, 28)
 
 
 def test_printed_figures_are_read():
