@@ -28,42 +28,44 @@ Summary
 
    * - parameter
      - specification
-     - worst of tt, slow and fast (run A)
+     - worst of tt, slow and fast (run B)
    * - input range, LSB, sample rate
      - 0 to 8 uA, 125 nA, 62.5 kS/s
-     -
+     - 8-bit mode: 31.25 nA, 15.625 kS/s
    * - integral nonlinearity
      - <= 0.5 LSB
-     - 0.041 LSB
+     - @W:inl:3@ LSB; 8-bit mode @W:inl8:3@ LSB8
    * - offset, before trim
      - <= 0.5 LSB
-     - 0.272 LSB
+     - @W:offset:3@ LSB; 8-bit mode @W:offset8:3@ LSB8
    * - gain error at 7.5 uA after the 27 C trim, 0 to 85 C
      - <= 1.5 LSB
-     - 0.46 LSB
+     - @W:gain_error:2@ LSB; 8-bit mode @W:gain_error8:2@ LSB8
    * - DNL, model
      - <= 0.5 LSB
-     - 0.033 LSB
+     - @W:dnl:3@ LSB; 8-bit mode @W:dnl8:3@ LSB8
    * - missing codes, model
      - none
-     - none
-   * - ENOB, model, sine at -0.5 dBFS, fine code
+     - none in either mode
+   * - ENOB, model, sine at -0.5 dBFS, the counter's codes
      - >= 5.5 bit (stretch)
-     - 6.21 bit (5.41 bit from the count alone)
+     - @W-:enob:2@ bit, unmet
    * - test current, 3 sigma of mismatch
      - 3.9 to 4.1 uA
-     - 3.971 to 4.028 uA
+     - @R:test_current:3@ uA
    * - power at 7.5 uA, tt, analog core
      - <= 130 uW
-     - 95.8 uW, and 4.5 uW for the counter
+     - {power|tt|1} uW, and @COUNTERUW@ uW for the counter
    * - supply, temperature
      - 1.08 to 1.32 V, 0 to 85 C
      -
 
-Run A is ``signoff run`` of every configuration in ``signoff/`` at commit 93008f3, on the
-whole core with the integrator, comparator, one-shot, packet and clamp simulated from their
-extracted layouts and the bias block from its schematic. The model's rows use parameters that
-the same run measured on those extracted blocks.
+Run B is ``bash .ci/run`` on a fresh clone of commit @COMMIT@, which runs ``signoff run`` on
+every configuration in ``signoff/``, on the whole core with the integrator, comparator,
+one-shot, packet and clamp simulated from their extracted layouts and the bias block from its
+schematic. The model's rows use parameters that the same run measured on those extracted
+blocks. The 8-bit figures are the project's own rows; the specification's rows are the
+6-bit mode's.
 
 Pins
 ====
@@ -195,7 +197,7 @@ each VALID code carries the mode of the window that it counted.
 Results
 =======
 
-Every figure below is from run A unless another run is named. A cell gives the worst figure
+Every figure below is from run B unless another run is named. A cell gives the worst figure
 at that corner. "Core" means the whole core as above; "model" the real-number model with this
 corner's parameters and the RTL counter in Icarus.
 
@@ -211,104 +213,147 @@ corner's parameters and the RTL counter in Icarus.
      - netlist, bench
    * - INL
      - <= 0.5 LSB
-     - 0.035
-     - 0.033
-     - 0.041
+     - {inl|tt|3}
+     - {inl|slow|3}
+     - {inl|fast|3}
      - core, linearity
    * - offset
      - <= 0.5 LSB
-     - 0.219
-     - 0.206
-     - 0.272
+     - {offset|tt|3}
+     - {offset|slow|3}
+     - {offset|fast|3}
      - core, linearity
    * - gain error at 0 / 27 / 85 C
      - <= 1.5 LSB
-     - 0.06 / 0.02 / 0.05
-     - 0.34 / 0.38 / 0.46
-     - 0.31 / 0.28 / 0.24
+     - {gain_error|tt temp=0|2} / {gain_error|tt temp=27|2} / {gain_error|tt temp=85|2}
+     - {gain_error|slow temp=0|2} / {gain_error|slow temp=27|2} / {gain_error|slow temp=85|2}
+     - {gain_error|fast temp=0|2} / {gain_error|fast temp=27|2} / {gain_error|fast temp=85|2}
      - core, gain
-   * - trim code chosen at 27 C (N untrimmed)
+   * - trim code chosen at 27 C (N8 at code 32)
      -
-     - 7 (58.84)
-     - 3 (53.68)
-     - 12 (65.10)
+     - @TRIM_TT@
+     - @TRIM_SLOW@
+     - @TRIM_FAST@
      - core, gain
-   * - code of the second window at 4.0 uA, trim 8
+   * - code of the second window at 4.0 uA, trim 32
      - 31 to 33 (tt), 26 to 38
-     - 32
-     - 29
-     - 34
+     - {convert|tt|0}
+     - {convert|slow|0}
+     - {convert|fast|0}
      - core and counter, convert
    * - DNL
      - <= 0.5 LSB
-     - 0.033
-     - 0.024
-     - 0.030
+     - {dnl|tt|3}
+     - {dnl|slow|3}
+     - {dnl|fast|3}
      - model, model
    * - missing codes
      - 0
-     - 0
-     - 0
-     - 0
+     - {missing_codes|tt|0}
+     - {missing_codes|slow|0}
+     - {missing_codes|fast|0}
      - model, model
    * - model's pulse rate against the core's at 7.5 uA
      - <= 1 %
-     - 0.031
-     - 0.012
-     - 0.008
+     - {model_agreement|tt|3}
+     - {model_agreement|slow|3}
+     - {model_agreement|fast|3}
      - model and core, model
-   * - ENOB, fine code (count alone)
+   * - ENOB from the counter's codes (stretch)
      - >= 5.5 bit
-     - 6.26 (5.42)
-     - 6.21 (5.41)
-     - 6.24 (5.43)
+     - {enob|tt|2}
+     - {enob|slow|2}
+     - {enob|fast|2}
      - model, model
    * - test current, 30 samples, mean +- 3 sigma
      - 3.9 to 4.1 uA
-     - 3.971 to 4.025
-     - 3.972 to 4.028
-     - 3.971 to 4.019
+     - {test_current|tt, 3sigma of 30 samples|3}
+     - {test_current|slow, 3sigma of 30 samples|3}
+     - {test_current|fast, 3sigma of 30 samples|3}
      - bias and integrator, testcurrent
    * - power at 7.5 uA
      - <= 130 uW
-     - 95.8
+     - {power|tt|1}
      -
      -
      - core, power
-   * - loop phase margin, packet fired / at rest
+   * - loop phase margin, packet fired and at rest
      - >= 60 deg
-     - 76.1 / 76.5
-     - 87.6 / 79.6
-     - 68.9 / 70.4
+     - {stability|tt|1}
+     - {stability|slow|1}
+     - {stability|fast|1}
      - core blocks, stability
    * - settling after a 10 us supply ramp
      - <= 10 us
-     - 0
-     - 0
-     - 0
+     - {startup|tt|0}
+     - {startup|slow|0}
+     - {startup|fast|0}
      - core, startup
    * - logic bench failures, reset test unknown outputs
      - 0, 0
-     - 0, 0
+     - {logic_bench|tt|0}, {logic_reset|tt|0}
      -
      -
      - RTL, logic
    * - counter slack setup / hold, slow and fast
      - >= 0 ns
-     - 13.82 / 0.332 (slow), 14.38 / 0.115 (fast)
+     - {flow_setup_slow|tt|2} / {flow_hold_slow|tt|3} (slow), {flow_setup_fast|tt|2} / {flow_hold_fast|tt|3} (fast)
      -
      -
      - routed counter, flow
    * - counter route violations
      - 0
-     - 0
+     - {flow_violations|tt|0}
      -
      -
      - routed counter, flow
 
 A settling time of 0 means the period was within 1 % before the supply ramp ended. The
-counter's power is 4.5 uW at the typical corner with the activity of a conversion at 7.5 uA,
-simulated on its routed netlist (flow bench).
+counter's power is @COUNTERUW@ uW at the typical corner with the activity of a conversion at
+7.5 uA, simulated on its routed netlist (flow bench).
+
+The 8-bit mode's figures, the project's own rows, in LSB8 (31.25 nA):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+     - netlist, bench
+   * - INL
+     - <= 0.5 LSB8
+     - {inl8|tt|3}
+     - {inl8|slow|3}
+     - {inl8|fast|3}
+     - core, linearity
+   * - offset
+     - <= 0.5 LSB8
+     - {offset8|tt|3}
+     - {offset8|slow|3}
+     - {offset8|fast|3}
+     - core, linearity
+   * - gain error at 0 / 27 / 85 C
+     - <= 1.5 LSB8
+     - {gain_error8|tt temp=0|2} / {gain_error8|tt temp=27|2} / {gain_error8|tt temp=85|2}
+     - {gain_error8|slow temp=0|2} / {gain_error8|slow temp=27|2} / {gain_error8|slow temp=85|2}
+     - {gain_error8|fast temp=0|2} / {gain_error8|fast temp=27|2} / {gain_error8|fast temp=85|2}
+     - core, gain
+   * - DNL, 16 windows a code
+     - <= 0.5 LSB8
+     - {dnl8|tt|3}
+     - {dnl8|slow|3}
+     - {dnl8|fast|3}
+     - model, model
+   * - missing codes
+     - 0
+     - {missing_codes8|tt|0}
+     - {missing_codes8|slow|0}
+     - {missing_codes8|fast|0}
+     - model, model
 
 The same run holds the blocks' budgets at every corner:
 
@@ -321,95 +366,157 @@ The same run holds the blocks' budgets at every corner:
      - tt
      - slow
      - fast
+   * - model's rate against the core's at 0.5, 2 and 4 uA, share of the tolerance
+     - <= 1
+     - {model_range|tt|3}
+     - {model_range|slow|3}
+     - {model_range|fast|3}
+   * - clamp switch's gate at 8.0 uA
+     - <= 0.1 V
+     - {clamp_open|tt|3}
+     - {clamp_open|slow|3}
+     - {clamp_open|fast|3}
    * - packet charge at Tp against 0.8 Tp
      - <= 0.1 %
-     - 0.003
-     - 0.003
-     - 0.007
+     - {packet_width|tt|3}
+     - {packet_width|slow|3}
+     - {packet_width|fast|3}
    * - SUM's excursion during a packet
      - <= 100 mV
-     - 54.1
-     - 44.3
-     - 61.6
+     - {packet_sum_step|tt|1}
+     - {packet_sum_step|slow|1}
+     - {packet_sum_step|fast|1}
    * - one-shot pulse Tp
      - 110 to 170 ns
-     - 136.2
-     - 136.7
-     - 134.9
+     - {oneshot_tp|tt|1}
+     - {oneshot_tp|slow|1}
+     - {oneshot_tp|fast|1}
    * - one-shot rearm time
      - 15 to 30 ns
-     - 24.1
-     - 27.3
-     - 22.3
+     - {oneshot_trearm|tt|1}
+     - {oneshot_trearm|slow|1}
+     - {oneshot_trearm|fast|1}
    * - pulse spacing at the fastest retrigger
      - >= 125 ns
-     - 160.4
-     - 164.0
-     - 157.2
+     - {oneshot_spacing|tt|1}
+     - {oneshot_spacing|slow|1}
+     - {oneshot_spacing|fast|1}
    * - comparator delay on a 1 V/us ramp
      - <= 25 ns
-     - 18.7
-     - 19.4
-     - 18.3
+     - {comparator_delay|tt|1}
+     - {comparator_delay|slow|1}
+     - {comparator_delay|fast|1}
    * - test current leakage with TESTEN low
-     - <= 5 nA
-     - 0.06
-     - 0.002
-     - 4.03
-   * - keep-alive into SUM
+     - <= 2 nA
+     - {itest_leakage|tt|4}
+     - {itest_leakage|slow|4}
+     - {itest_leakage|fast|4}
+   * - keep-alive into SUM, 6-bit mode
      - 10.8 to 30 nA
-     - 20.9
-     - 19.6
-     - 22.5
+     - {keepalive|tt|1}
+     - {keepalive|slow|1}
+     - {keepalive|fast|1}
+   * - keep-alive switch leakage, 8-bit mode, OUT in its band
+     - <= 1 nA
+     - {keepalive_switch_leakage|tt|4}
+     - {keepalive_switch_leakage|slow|4}
+     - {keepalive_switch_leakage|fast|4}
+   * - keep-alive gate on OUT, 8-bit mode
+     - 0.79 to 0.88 V
+     - {keepalive_gate|tt|3}
+     - {keepalive_gate|slow|3}
+     - {keepalive_gate|fast|3}
+   * - keep-alive above the gate, 8-bit mode
+     - 10.8 to 30 nA
+     - {keepalive8|tt|1}
+     - {keepalive8|slow|1}
+     - {keepalive8|fast|1}
    * - OTA offset, 30 samples, mean +- 3 sigma
      - -10 to 10 mV
-     - -3.65 to 3.96
+     - {ota_offset|tt, 3sigma of 30 samples|2}
      -
      -
 
-The packet's own figures, from ``signoff sim signoff/orcip.toml packet`` at each corner on
-commit 7e05f53 (the same circuit as run A): the switches put 0.08, -1.34 and +1.51 fC into SUM
-a packet at tt, slow and fast (plan: at most 2 fC), and the OTA's offset of 3.6 to 4.6 mV on
-the top plates' 2.45 pF adds a fixed 9.4 to 10.0 fC a packet, which the trim takes out with
-the gain. The packet draws 3.39, 2.64 and 4.62 uW from VDD at 7.5 uA (plan: at most 5 uW).
+The trim array's rows, on the packet alone (``signoff/orcip_packet.toml``, packet_codes):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 12 12 12
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+   * - largest step between neighbouring codes, % of code 32's charge
+     - <= 0.5 % (unmet)
+     - {orcip_packet.trim_step|tt|4}
+     - {orcip_packet.trim_step|slow|4}
+     - {orcip_packet.trim_step|fast|4}
+   * - smallest step
+     - >= 0.25 %
+     - {orcip_packet.trim_monotonic|tt|4}
+     - {orcip_packet.trim_monotonic|slow|4}
+     - {orcip_packet.trim_monotonic|fast|4}
+   * - code 0 against code 32
+     - <= -16 %
+     - {orcip_packet.trim_range_low|tt|3}
+     - {orcip_packet.trim_range_low|slow|3}
+     - {orcip_packet.trim_range_low|fast|3}
+   * - code 63 against code 32
+     - >= 15 %
+     - {orcip_packet.trim_range_high|tt|3}
+     - {orcip_packet.trim_range_high|slow|3}
+     - {orcip_packet.trim_range_high|fast|3}
+
+@PACKETSWEEPS@
 
 Fine code
 =========
 
 The count alone quantises each window to a whole pulse, with the residue carried. On a sine
-that gives the ENOB of a first-order shaped quantiser, about 5.4 bits over the full band.
-The enob row (5.5 bits, a stretch row) is met with a fine code: the pulse count n(t) is
-interpolated linearly between pulses, and the fine code of a window is n at its end less n
-at its start. The digital side must then give, for every window end, the CLK cycle of the
-last FIRE pulse before it and of the first after it (a time stamp of 250 ns resolution,
-counted in the CLK domain). The counter does not give them yet; the model bench computes the
-fine code from the model's FIRE times rounded down to the CLK period.
+that gives the ENOB of a first-order shaped quantiser, about 5.4 bits over the full band, so
+the enob row (5.5 bits, a stretch row) is unmet. The enob row is taken from the counter's
+codes of the model's sine. A fine code would meet it: the pulse count n(t) is interpolated
+linearly between pulses, and the fine code of a window is n at its end less n at its start.
+The digital side must then give, for every window end, the CLK cycle of the last FIRE pulse
+before it and of the first after it (a time stamp of 250 ns resolution, counted in the CLK
+domain). The counter does not give them yet. The model bench computes that fine code from
+the model's FIRE times rounded down to the CLK period and prints it as a project figure,
+enob_fine_pulse_times (@ENOBFINE@ bits at tt, slow and fast in run B), which is not a row and
+not what the IP gives out today.
 
 Curves
 ======
 
-Made by ``scripts/datasheet_plots.py`` (``make plots``) from ``signoff sim signoff/orcip.toml
-model linearity --corner tt`` on commit 7e05f53, which gives the figures of run A at tt.
+Made by ``scripts/datasheet_plots.py`` (``make plots``) from run B's model and linearity
+benches at tt.
 
 .. figure:: plots/transfer.png
 
-   Code against input current on the model's slow ramp (64 windows a code), and the DNL of
-   codes 1 to 62.
+   6-bit mode: code against input current on the model's slow ramp (64 windows a code), and
+   the DNL of codes 1 to 62.
+
+.. figure:: plots/transfer8.png
+
+   8-bit mode: code against input current on the model's slow ramp (16 windows a code), and
+   the DNL of codes 1 to 254.
 
 .. figure:: plots/rate.png
 
    Pulse rate of the whole core, as N = rate x 16 us, at nine input currents (extracted
-   blocks, trim 8, linearity bench).
+   blocks, trim 32, linearity bench). In 8-bit mode N8 = 4 N less the keep-alive's share.
 
 .. figure:: plots/packet.png
 
-   FIRE, OUT and SUM through one packet at trim 8 with 7.5 uA in: the integrator and packet
+   FIRE, OUT and SUM through one packet at trim 32 with 7.5 uA in: the integrator and packet
    extracted, FIRE a bench pulse of the one-shot's width (the model bench's packet run).
 
 .. figure:: plots/spectrum.png
 
-   Spectrum of the fine code of a 1.02 kHz sine at -0.5 dBFS over 4096 windows (model,
-   rectangular window, coherent). The noise rises with frequency: the residue carried from
+   Spectrum of a 1.02 kHz sine at -0.5 dBFS over 4096 windows (model, rectangular window,
+   coherent): the counter's codes (the enob row) and the fine code interpolated from the
+   pulse times (a project figure). The noise rises with frequency: the residue carried from
    window to window shapes the quantisation error to first order.
 
 Noise
@@ -428,7 +535,7 @@ Drawn blocks
 ============
 
 The integrator, comparator, one-shot, packet and clamp are drawn (``layout/``), each with its
-own configuration of kind analog that ends in SIGNOFF PASS in run A: drc, lvs, extraction
+own configuration of kind analog that ends in @BLOCKVERDICTS@ in run B: drc, lvs, extraction
 (capacitance) and rows on the block alone, extracted. The bias block is simulated from its
 schematic.
 
@@ -437,37 +544,38 @@ schematic.
    :widths: 14 14 12 60
 
    * - block
-     - size (um)
+     - area
      - wiring
      - rows on the extracted block alone (tt / slow / fast, or 30 samples at tt)
    * - integrator
-     - 125.9 x 116.4 (14651 um2)
-     - 440 fF
-     - GBW >= 27 MHz: 32.9 / 35.7 / 28.5 MHz
+     - @F:orcip_integrator.area_um2:0@ um2
+     - @F:orcip_integrator.wiring_fF:0@ fF
+     - GBW >= 27 MHz: {orcip_integrator.gbw|tt|1} / {orcip_integrator.gbw|slow|1} / {orcip_integrator.gbw|fast|1} MHz
    * - comparator
-     - 22.8 x 25.8 (587 um2)
-     - 34 fF
-     - delay <= 25 ns: 19.8 / 20.3 / 19.7 ns; 30 samples 18.6 to 21.1 ns; offset, mean +-
-       3 sigma of 30 samples, -7.9 to 9.5 mV
+     - @F:orcip_comparator.area_um2:0@ um2
+     - @F:orcip_comparator.wiring_fF:0@ fF
+     - delay <= 25 ns: {orcip_comparator.delay|tt|1} / {orcip_comparator.delay|slow|1} / {orcip_comparator.delay|fast|1} ns;
+       30 samples @R:orcip_comparator.delay_mismatch:1@ ns; offset, mean +- 3 sigma of 30
+       samples, {orcip_comparator.offset|tt, 3sigma of 30 samples|1} mV
    * - one-shot
-     - 52.3 x 18.0 (941 um2)
-     - 98 fF
-     - Tp 110 to 170 ns: 136.2 / 136.7 / 134.9 ns; 30 samples Tp 130.4 to 144.4 ns, Trearm
-       22.9 to 25.1 ns
+     - @F:orcip_oneshot.area_um2:0@ um2
+     - @F:orcip_oneshot.wiring_fF:0@ fF
+     - Tp 110 to 170 ns: {orcip_oneshot.oneshot_tp|tt|1} / {orcip_oneshot.oneshot_tp|slow|1} / {orcip_oneshot.oneshot_tp|fast|1} ns;
+       30 samples Tp @R:orcip_oneshot.tp_mismatch:1@ ns, Trearm @R:orcip_oneshot.trearm_mismatch:1@ ns
    * - packet
-     - 184.1 x 110.4 (20318 um2)
-     - 749 fF
-     - charge at code 8, 1.76 to 2.24 pC: 2.037 / 2.230 / 1.843 pC; 30 samples 2.0353 to
-       2.0376 pC
+     - @F:orcip_packet.area_um2:0@ um2
+     - @F:orcip_packet.wiring_fF:0@ fF
+     - charge at code 32, 1.76 to 2.24 pC: {orcip_packet.packet_charge|tt|3} / {orcip_packet.packet_charge|slow|3} / {orcip_packet.packet_charge|fast|3} pC;
+       30 samples @R:orcip_packet.charge_mismatch:4@ pC; the trim's rows in the results
    * - clamp
-     - 35.3 x 13.2 (466 um2)
-     - 63 fF
-     - OUT's recovery towards SUM in a 15 ns gap >= 50 %: 99.96 / 67.6 / 99.97 %; TRIG delay
-       <= 2.5 ns: 0.64 / 1.02 / 0.44 ns
+     - @F:orcip_clamp.area_um2:0@ um2
+     - @F:orcip_clamp.wiring_fF:0@ fF
+     - OUT's recovery towards SUM in a 15 ns gap >= 50 %: {orcip_clamp.switch_recovery|tt|2} / {orcip_clamp.switch_recovery|slow|1} / {orcip_clamp.switch_recovery|fast|2} %;
+       TRIG delay <= 2.5 ns: {orcip_clamp.trig_delay|tt|2} / {orcip_clamp.trig_delay|slow|2} / {orcip_clamp.trig_delay|fast|2} ns
    * - counter
-     - 173.6 x 173.6 die
+     - @DIE@ die
      - routed
-     - 76 flip-flops and a latch, 8312 um2 of cells at 44 % utilisation; see the results
+     - see the results
 
 .. list-table::
 
@@ -481,6 +589,13 @@ schematic.
 Open items
 ==========
 
-Every row of the specification is met in run A, and ``signoff/pending`` is empty. The fine
-code that the enob row uses needs the pulse time stamps described above, which the counter
-does not give yet. The bias block is not drawn.
+``signoff/pending`` holds one row, the packet's trim_step: its largest step between
+neighbouring trim codes is @R:orcip_packet.trim_step:4@ % of code 32's charge against 0.5 %.
+With code 32 as the reference and code 0 at least 16 % below it, the 32 steps below code 32
+add up to at least 16 %, so the largest is at least 0.5016 % and reaches 0.5 % only with
+every weight exact (three attempts in ``doc/failures.rst``). It leaves at most 0.26 % of gain
+after the trim, inside gain_error8.
+
+The enob stretch row is unmet from the counter's codes; the fine code needs the pulse time
+stamps described above, which the counter does not give yet. The bias block is not drawn, and
+the routes between the blocks are estimated loads in ``spice/orcip_core.spice``.

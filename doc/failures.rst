@@ -251,8 +251,9 @@ each small unit's bottom-plate wiring and switch junctions add about 0.45 and 0.
 not scale with its MIM. Drawn at 2.47 and 3.575 um they weighed 0.5011 % and 1.0035 %, and the
 lone 40 fF unit of TRIM2 (2.0148 %) then made the step from code 3 to 4 the largest, 0.510 %.
 At 2.48 and 3.58 um the largest step reads 0.5053, 0.5090 and 0.5117 % at tt, slow and fast
-(`signoff run signoff/orcip_packet.toml`, extracted): the small units' share moves about 2 %
-across corners with their switches' junctions.
+(``signoff run signoff/orcip_packet.toml``, extracted): the small units' share moves about 2 %
+across corners with their switches' junctions. With the late ramp capacitor made smaller
+(below) the same units read 0.5066, 0.5090 and 0.5144 %.
 
 The row trim_step (0.5 % or finer) cannot be met together with trim_range_low (code 0 at
 least 16 % below code 32). Code 0 lies the weight of TRIM5 below code 32, and the 32 steps
@@ -283,3 +284,12 @@ ns before 0.8 Tp. The redraw's table-driven tracks carry the late ramp's node th
 channels, 24 fF of wiring against the 11 fF that the 75 fF ramp capacitor was sized for. The
 capacitor is now 6 um square (55 fF), and the packet bench reads 0.0029, 0.0172 and 0.0055 %
 at tt, slow and fast, with SUM's step unchanged (60.9 mV at fast).
+
+Packet switch charge at fast after the redraw
+---------------------------------------------
+Before the 6-bit trim array the packet's switches put +1.51 fC into SUM a packet at fast. On
+the redrawn packet (``make packet-injection``, with the 6 um late ramp capacitor) they put
+0.70, -0.82 and +2.19 fC at tt, slow and fast, so fast is 0.19 fC over the plan's 2 fC. The
+charge is a fixed 0.1 % of the packet at every rate, which the trim takes out with the gain,
+so no row moves; its cause in the new layout has not been traced yet, and it stands in
+signoff/pending.

@@ -46,56 +46,92 @@ below VTH, so that an input above full scale cannot leave charge on Cf to be cou
 
 ## Results
 
-The figures below come from `signoff run` of every configuration in `signoff/` at commit
-93008f3 (2026-12-24), with the integrator, comparator, one-shot, packet and overload clamp
-simulated from Magic's netlists of their drawn layouts (capacitance extracted, fingers merged)
-and the bias block from its schematic. Every configuration ends in `SIGNOFF PASS`, and
-`signoff/pending` is empty. The model's rows use the parameters that the same run measured on
-those extracted blocks. Each cell gives the worst figure at that corner. `doc/datasheet.rst`
-has the pins, the operation and the curves.
+The figures below come from run B: `bash .ci/run` on a fresh clone of commit @COMMIT@
+(@DATE@) with an empty HOME, which runs `signoff run` on every configuration in `signoff/`.
+The integrator, comparator, one-shot, packet and overload clamp are simulated from Magic's
+netlists of their drawn layouts (capacitance extracted, fingers merged) and the bias block
+from its schematic. The model's rows use the parameters that the same run measured on those
+extracted blocks. Each cell gives the worst figure at that corner. @VERDICTS@
+`doc/datasheet.rst` has the pins, the operation and the curves.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| inl | <= 0.5 LSB | 0.035 | 0.033 | 0.041 | linearity |
-| offset | <= 0.5 LSB | 0.219 | 0.206 | 0.272 | linearity |
-| gain_error at 0 / 27 / 85 C | <= 1.5 LSB | 0.06 / 0.02 / 0.05 | 0.34 / 0.38 / 0.46 | 0.31 / 0.28 / 0.24 | gain |
-| trim code chosen at 27 C (untrimmed N at 7.5 uA) | | 7 (58.84) | 3 (53.68) | 12 (65.10) | gain |
-| test_current, mean +- 3 sigma of 30 samples | 3.9 to 4.1 uA | 3.971 to 4.025 | 3.972 to 4.028 | 3.971 to 4.019 | testcurrent |
-| dnl, model | <= 0.5 LSB | 0.033 | 0.024 | 0.030 | model |
-| missing_codes, model | 0 | 0 | 0 | 0 | model |
-| model_agreement, rate at 7.5 uA against the core | <= 1 % | 0.031 | 0.012 | 0.008 | model |
-| enob (stretch), fine code; count alone in brackets | >= 5.5 bit | 6.26 (5.42) | 6.21 (5.41) | 6.24 (5.43) | model |
-| power at 7.5 uA | <= 130 uW | 95.8 | | | power |
-| convert_tt, code of the second window at 4.0 uA | 31 to 33 | 32 | | | convert |
-| convert, untrimmed | 26 to 38 | 32 | 29 | 34 | convert |
-| stability, phase margin (packet fired / at rest) | >= 60 deg | 76.1 / 76.5 | 87.6 / 79.6 | 68.9 / 70.4 | stability |
-| startup, settling after the supply ramp (0: settled before the ramp ended) | <= 10 us | 0 | 0 | 0 | startup |
-| logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic |
-| flow: setup / hold slack at slow, at fast | >= 0 ns | 13.82 / 0.332, 14.38 / 0.115 | | | flow |
-| flow: route violations | 0 | 0 | | | flow |
+| inl | <= 0.5 LSB | {inl|tt|3} | {inl|slow|3} | {inl|fast|3} | linearity |
+| offset | <= 0.5 LSB | {offset|tt|3} | {offset|slow|3} | {offset|fast|3} | linearity |
+| gain_error at 0 / 27 / 85 C | <= 1.5 LSB | {gain_error|tt temp=0|2} / {gain_error|tt temp=27|2} / {gain_error|tt temp=85|2} | {gain_error|slow temp=0|2} / {gain_error|slow temp=27|2} / {gain_error|slow temp=85|2} | {gain_error|fast temp=0|2} / {gain_error|fast temp=27|2} / {gain_error|fast temp=85|2} | gain |
+| test_current, mean +- 3 sigma of 30 samples | 3.9 to 4.1 uA | {test_current|tt, 3sigma of 30 samples|3} | {test_current|slow, 3sigma of 30 samples|3} | {test_current|fast, 3sigma of 30 samples|3} | testcurrent |
+| dnl, model | <= 0.5 LSB | {dnl|tt|3} | {dnl|slow|3} | {dnl|fast|3} | model |
+| missing_codes, model | 0 | {missing_codes|tt|0} | {missing_codes|slow|0} | {missing_codes|fast|0} | model |
+| model_agreement, rate at 7.5 uA against the core | <= 1 % | {model_agreement|tt|3} | {model_agreement|slow|3} | {model_agreement|fast|3} | model |
+| enob (stretch), the counter's codes of the model's sine | >= 5.5 bit | {enob|tt|2} | {enob|slow|2} | {enob|fast|2} | model |
+| power at 7.5 uA | <= 130 uW | {power|tt|1} | | | power |
+| convert_tt, code of the second window at 4.0 uA, mid trim | 31 to 33 | {convert_tt|tt|0} | | | convert |
+| convert, untrimmed (mid trim) | 26 to 38 | {convert|tt|0} | {convert|slow|0} | {convert|fast|0} | convert |
+| stability, phase margin, packet fired and at rest | >= 60 deg | {stability|tt|1} | {stability|slow|1} | {stability|fast|1} | stability |
+| startup, settling after the supply ramp (0: settled before the ramp ended) | <= 10 us | {startup|tt|0} | {startup|slow|0} | {startup|fast|0} | startup |
+| logic_bench failures, logic_reset unknown outputs | 0, 0 | {logic_bench|tt|0}, {logic_reset|tt|0} | | | logic |
+| flow: setup / hold slack at slow, at fast | >= 0 ns | {flow_setup_slow|tt|2} / {flow_hold_slow|tt|3}, {flow_setup_fast|tt|2} / {flow_hold_fast|tt|3} | | | flow |
+| flow: route violations | 0 | {flow_violations|tt|0} | | | flow |
 
-The offset holds the keep-alive's 0.16 to 0.18 LSB. The project's own rows hold the plan's
-block budgets at every corner in the same run:
+The enob row is a stretch row and gates nothing; the count alone gives 5.4 bits (see the
+model below). The fine code interpolated from the model's pulse times, a project figure and
+not a row, gives @ENOBFINE@ bits at tt, slow and fast in the same run.
+
+The 8-bit mode's rows are the project's own, in `signoff/orcip.toml`, from the same benches
+as their 6-bit rows, in LSB8 (31.25 nA) with the same figure in 6-bit LSB beside it:
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| inl8 | <= 0.5 LSB8 | {inl8|tt|3} | {inl8|slow|3} | {inl8|fast|3} | linearity |
+| offset8 | <= 0.5 LSB8 | {offset8|tt|3} | {offset8|slow|3} | {offset8|fast|3} | linearity |
+| gain_error8 at 0 / 27 / 85 C | <= 1.5 LSB8 | {gain_error8|tt temp=0|2} / {gain_error8|tt temp=27|2} / {gain_error8|tt temp=85|2} | {gain_error8|slow temp=0|2} / {gain_error8|slow temp=27|2} / {gain_error8|slow temp=85|2} | {gain_error8|fast temp=0|2} / {gain_error8|fast temp=27|2} / {gain_error8|fast temp=85|2} | gain |
+| dnl8, model, 16 windows a code | <= 0.5 LSB8 | {dnl8|tt|3} | {dnl8|slow|3} | {dnl8|fast|3} | model |
+| missing_codes8, model | 0 | {missing_codes8|tt|0} | {missing_codes8|slow|0} | {missing_codes8|fast|0} | model |
+
+@LSBTABLE@
+
+The other project rows hold the plan's block budgets, the model across the range and the
+clamp at full scale, at every corner in the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| packet_width, charge at Tp against 0.8 Tp, code 15 and the trim code | <= 0.1 % | 0.003 | 0.003 | 0.007 |
-| packet_sum_step, SUM excursion, code 15 and the trim code | <= 100 mV | 54.1 | 44.3 | 61.6 |
-| oneshot_tp | 110 to 170 ns | 136.2 | 136.7 | 134.9 |
-| oneshot_trearm | 15 to 30 ns | 24.1 | 27.3 | 22.3 |
-| oneshot_spacing | >= 125 ns | 160.4 | 164.0 | 157.2 |
-| comparator_delay, 1 V/us ramp, loaded by the one-shot | <= 25 ns | 18.7 | 19.4 | 18.3 |
-| itest_leakage, test mode off | <= 5 nA | 0.06 | 0.002 | 4.03 |
-| keepalive | 10.8 to 30 nA | 20.9 | 19.6 | 22.5 |
-| ota_offset, mean +- 3 sigma of 30 samples at tt | -10 to 10 mV | -3.65 to 3.96 | | |
+| model_range, the model's rate against the core's at 0.5, 2 and 4 uA | <= 1 (0.5 % or 0.02 LSB) | {model_range|tt|3} | {model_range|slow|3} | {model_range|fast|3} |
+| clamp_open, the clamp switch's gate at 8.0 uA | <= 0.1 V | {clamp_open|tt|3} | {clamp_open|slow|3} | {clamp_open|fast|3} |
+| packet_width, charge at Tp against 0.8 Tp, code 63 and the trim code | <= 0.1 % | {packet_width|tt|3} | {packet_width|slow|3} | {packet_width|fast|3} |
+| packet_sum_step, SUM excursion, code 63 and the trim code | <= 100 mV | {packet_sum_step|tt|1} | {packet_sum_step|slow|1} | {packet_sum_step|fast|1} |
+| oneshot_tp | 110 to 170 ns | {oneshot_tp|tt|1} | {oneshot_tp|slow|1} | {oneshot_tp|fast|1} |
+| oneshot_trearm | 15 to 30 ns | {oneshot_trearm|tt|1} | {oneshot_trearm|slow|1} | {oneshot_trearm|fast|1} |
+| oneshot_spacing | >= 125 ns | {oneshot_spacing|tt|1} | {oneshot_spacing|slow|1} | {oneshot_spacing|fast|1} |
+| comparator_delay, 1 V/us ramp, loaded as in the core | <= 25 ns | {comparator_delay|tt|1} | {comparator_delay|slow|1} | {comparator_delay|fast|1} |
+| itest_leakage, test mode off | <= 2 nA | {itest_leakage|tt|4} | {itest_leakage|slow|4} | {itest_leakage|fast|4} |
+| keepalive, 6-bit mode | 10.8 to 30 nA | {keepalive|tt|1} | {keepalive|slow|1} | {keepalive|fast|1} |
+| keepalive_switch_leakage, 8-bit mode, OUT in its band | <= 1 nA | {keepalive_switch_leakage|tt|4} | {keepalive_switch_leakage|slow|4} | {keepalive_switch_leakage|fast|4} |
+| keepalive_gate, 8-bit mode, on OUT | 0.79 to 0.88 V | {keepalive_gate|tt|3} | {keepalive_gate|slow|3} | {keepalive_gate|fast|3} |
+| keepalive8, 8-bit mode, OUT above the gate | 10.8 to 30 nA | {keepalive8|tt|1} | {keepalive8|slow|1} | {keepalive8|fast|1} |
+| ota_offset, mean +- 3 sigma of 30 samples at tt | -10 to 10 mV | {ota_offset|tt, 3sigma of 30 samples|2} | | |
 
-The packet bench at each corner on commit 7e05f53 (`signoff sim signoff/orcip.toml packet
---corner C`, the circuit of the run above) gives the rest of the packet's budgets. Its
-switches put 0.08, -1.34 and +1.51 fC into SUM a packet at tt, slow and fast (plan: 2 fC),
-measured with VRST at SUM's rest level so that the OTA's offset drops out. The offset of 3.6
-to 4.6 mV on the top plates' 2.45 pF adds a fixed 9.4 to 10.0 fC a packet, which the trim
-takes out with the gain. The packet draws 3.39, 2.64 and 4.62 uW from VDD at 7.5 uA (plan:
-5 uW).
+The trim's own rows, on the packet alone (`signoff/orcip_packet.toml`, bench packet_codes):
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| trim_step, largest step between neighbouring codes, % of code 32's charge | <= 0.5 % | {orcip_packet.trim_step|tt|4} | {orcip_packet.trim_step|slow|4} | {orcip_packet.trim_step|fast|4} |
+| trim_monotonic, smallest step | >= 0.25 % | {orcip_packet.trim_monotonic|tt|4} | {orcip_packet.trim_monotonic|slow|4} | {orcip_packet.trim_monotonic|fast|4} |
+| trim_range_low, code 0 against code 32 | <= -16 % | {orcip_packet.trim_range_low|tt|3} | {orcip_packet.trim_range_low|slow|3} | {orcip_packet.trim_range_low|fast|3} |
+| trim_range_high, code 63 against code 32 | >= 15 % | {orcip_packet.trim_range_high|tt|3} | {orcip_packet.trim_range_high|slow|3} | {orcip_packet.trim_range_high|fast|3} |
+
+trim_step is unmet and stands in `signoff/pending` with its three attempts
+(`doc/failures.rst`): with code 32 as the reference, code 0 lies 16 % or more below it over
+32 steps, so the largest step is at least 0.5016 % and reaches 0.5 % only with every weight
+exact. Half a step of 0.512 % leaves at most 0.256 % of gain after the trim, against the
+0.625 % of gain_error8.
+
+`make packet-injection` (benches/packet_injection.sp, the circuit of run B) gives the rest of
+the packet's budgets at the trim code. Its switches put 0.70, -0.82 and +2.19 fC into SUM a
+packet at tt, slow and fast, measured with VRST at SUM's rest level so that the OTA's offset
+drops out; the plan allows 2 fC, so fast is 0.19 fC over (a fixed 0.1 % of the packet, which
+the trim takes out with the gain), and it stands in `signoff/pending`. The offset of 3.6 to
+4.6 mV on the top plates adds a fixed 9.6 to 10.2 fC a packet, which the trim takes out as
+well. @PACKETSWEEPS@
 
 ### Model, logic and flow
 
@@ -168,15 +204,15 @@ extraction (capacitance only) and rows on the block alone, on its extracted netl
 `signoff/orcip.toml` simulates the extracted netlist of each of them. `layout/rules.py`
 measures LU.b part by part and the wide-line spacings on every drawn block in CI.
 
-The blocks' own configurations all end in `SIGNOFF PASS` in the same run at 93008f3:
+The blocks' own configurations end in @BLOCKVERDICTS@ in run B:
 
 | block | area | wiring | rows on the extracted block alone (tt / slow / fast, or 30 samples at tt) |
 |---|---|---|---|
-| integrator | 14651 um2 | 440 fF | GBW >= 27 MHz: 32.9 / 35.7 / 28.5 MHz |
-| comparator | 587 um2 | 34 fF | delay from its trip point <= 25 ns: 19.8 / 20.3 / 19.7 ns; 30 samples 18.6 to 21.1 ns; offset, mean +- 3 sigma, -7.9 to 9.5 mV (within +-15) |
-| one-shot | 941 um2 | 98 fF | Tp 110 to 170 ns: 136.2 / 136.7 / 134.9 ns; 30 samples Tp 130.4 to 144.4 ns, Trearm 22.9 to 25.1 ns |
-| packet | 20318 um2 | 749 fF | charge at code 8, 1.76 to 2.24 pC: 2.037 / 2.230 / 1.843 pC; 30 samples 2.0353 to 2.0376 pC |
-| clamp | 466 um2 | 63 fF | OUT's recovery towards SUM in a 15 ns rearm gap >= 50 %: 99.96 / 67.6 / 99.97 %; TRIG after IN <= 2.5 ns: 0.64 / 1.02 / 0.44 ns |
+| integrator | @F:orcip_integrator.area_um2:0@ um2 | @F:orcip_integrator.wiring_fF:0@ fF | GBW >= 27 MHz: {orcip_integrator.gbw|tt|1} / {orcip_integrator.gbw|slow|1} / {orcip_integrator.gbw|fast|1} MHz |
+| comparator | @F:orcip_comparator.area_um2:0@ um2 | @F:orcip_comparator.wiring_fF:0@ fF | delay from its trip point <= 25 ns: {orcip_comparator.delay|tt|1} / {orcip_comparator.delay|slow|1} / {orcip_comparator.delay|fast|1} ns; 30 samples @R:orcip_comparator.delay_mismatch:1@ ns; offset, mean +- 3 sigma, {orcip_comparator.offset|tt, 3sigma of 30 samples|1} mV (within +-15) |
+| one-shot | @F:orcip_oneshot.area_um2:0@ um2 | @F:orcip_oneshot.wiring_fF:0@ fF | Tp 110 to 170 ns: {orcip_oneshot.oneshot_tp|tt|1} / {orcip_oneshot.oneshot_tp|slow|1} / {orcip_oneshot.oneshot_tp|fast|1} ns; 30 samples Tp @R:orcip_oneshot.tp_mismatch:1@ ns, Trearm @R:orcip_oneshot.trearm_mismatch:1@ ns |
+| packet | @F:orcip_packet.area_um2:0@ um2 | @F:orcip_packet.wiring_fF:0@ fF | charge at code 32, 1.76 to 2.24 pC: {orcip_packet.packet_charge|tt|3} / {orcip_packet.packet_charge|slow|3} / {orcip_packet.packet_charge|fast|3} pC; 30 samples @R:orcip_packet.charge_mismatch:4@ pC; the trim's rows above |
+| clamp | @F:orcip_clamp.area_um2:0@ um2 | @F:orcip_clamp.wiring_fF:0@ fF | OUT's recovery towards SUM in a 15 ns rearm gap >= 50 %: {orcip_clamp.switch_recovery|tt|2} / {orcip_clamp.switch_recovery|slow|1} / {orcip_clamp.switch_recovery|fast|2} %; TRIG after IN <= 2.5 ns: {orcip_clamp.trig_delay|tt|2} / {orcip_clamp.trig_delay|slow|2} / {orcip_clamp.trig_delay|fast|2} ns |
 
 The clamp's recovery row follows from the overload: if the switch takes back a share f of
 OUT's distance below SUM in each gap, OUT's dip settles at 1/f times what one cycle leaves,
@@ -185,8 +221,8 @@ constant against the 15 ns shortest gap, hence 67.6 %.
 
 The same rows on the schematics, from `signoff sim signoff/orcip_CELL.toml BENCH
 --schematic` (and `signoff sim signoff/orcip.toml power --schematic` for the whole core) on
-commit d5c2ea9, before the packet's and clamp's changes of this round, against the extracted
-figures of that commit's CI run:
+commit d5c2ea9, before the clamp, the 8-bit mode and the 6-bit trim array, against the
+extracted figures of that commit's CI run (not run again since):
 
 | figure | schematic tt / slow / fast | extracted tt / slow / fast |
 |---|---|---|
@@ -201,8 +237,8 @@ run while the clamp was drawn, before commit d74db5e) read 99.96 / 67.67 / 99.97
 
 The one-shot's ramp capacitor is sized for its drawn wiring, so its schematic alone runs 8 %
 short. The comparator's configuration also holds the planted layout fault. The packet's charge
-at slow (2.230 pC, with wcs capacitors) is 0.5 % under the row's top; Magic's extraction adds
-about 0.4 fF a unit between the plates.
+at slow ({orcip_packet.packet_charge|slow|3} pC, with wcs capacitors) is under the row's top
+by less than 0.5 %; Magic's extraction adds about 0.4 fF a unit between the plates.
 
 | | |
 |---|---|
@@ -215,10 +251,14 @@ about 0.4 fF a unit between the plates.
 
 Matching is drawn as the circuit needs it. The OTA's input pair is one row, P N N P with
 mirrored halves and a dummy at each end, and its PMOS mirror is dummy, diode, output, output,
-diode, dummy. Cf's eight units form a 2 x 4 array inside a ring of dummies. The 57 Cref units
-stand in a 9 x 7 array with six inner dummies and a ring of 36 dummies: group 1 at the
-centre, group 2 on either side of it, group 4 on the diagonals, group 8 symmetric about the
-centre row and column, and each unit wired alike to its group. The comparator's pair is
+diode, dummy. Cf's eight units form a 2 x 4 array inside a ring of dummies. The packet's 59 reference
+units and 4 dummies stand in a 9 x 7 array inside a ring of 36 dummies: the trim groups of
+1, 2, 4 and 8 units of 40 fF about the centre (1 at the centre, 2 on either side of it, 4 on
+the diagonals, 8 symmetric about the centre row and column), the 10 fF and 20 fF units of the
+two lowest bits in the middle row's end slots, 42 base units around them, and each unit wired
+alike to its group. `layout/orcip_packet.py` places every device and draws every track from
+tables written in the script, with TOP between VSS tracks and columns all the way to the
+array; it reads no schematic and runs no router. The comparator's pair is
 A B B A between dummies, and the one-shot's two ramp capacitors stand side by side in the
 same orientation over their current sources. The clamp's switch has a column of its own
 beside the logic, with SUM and OUT on two short buses to the edge.
@@ -335,7 +375,7 @@ margin.
 
 | record | before | now | runs that show it |
 |---|---|---|---|
-| gain and model benches: pulse rate of the whole core at 7.5 uA | pulses 3 to 8 from OUT = 0.7 V | pulses 2 to 3 from OUT = 0.6 V | over 82 whole-core runs of the gain bench at every corner and temperature (run A and three earlier `signoff sim` runs), the period from pulse 2 to 3 agreed with the mean from pulse 3 to 8 within 0.004 % (0.01 LSB8, against a tenth of gain_error8's smallest margin, 0.044 LSB8); @OUTSTART@ |
+| gain and model benches: pulse rate of the whole core at 7.5 uA | pulses 3 to 8 from OUT = 0.7 V | pulses 2 to 3 from OUT = 0.6 V | over 82 whole-core runs of the gain bench at every corner and temperature (run A and three earlier `signoff sim` runs), the period from pulse 2 to 3 agreed with the mean from pulse 3 to 8 within 0.004 % (0.01 LSB8, against a tenth of gain_error8's smallest margin, 0.044 LSB8); at tt the gain rows moved by at most 0.005 LSB8 with both changes, and starting OUT at 0.6 V moved the model's dnl from 0.0325 to 0.0169 LSB (a tenth of its margin is 0.047) and model_agreement from 0.0234 to 0.0216 % |
 | model bench: packet charge | codes 0, 1, 2, 4, 8, 16 and 32, each over 6 pulses | code 32 and the trim code, each over 4 pulses | OUT's step a period from pulses 2 to 4 agreed with that from 2 to 6 within 0.014 % at every corner (0.0002 % of the charge); at tt dnl 0.0322 to 0.0325 LSB, dnl8 0.0639 unchanged, model_agreement 0.0252 to 0.0234 % |
 | linearity: pulse rate at nine currents | pulses 2 to 4 from OUT = 0.7 V | pulses 2 to 3 from OUT = 0.6 V | at every corner each point's rate from pulses 2 to 3 agreed with that from 2 to 4 within 0.001 %; at tt inl8 0.1406 to 0.1421 and offset8 0.2202 to 0.2219 LSB8 (tenths of their margins: 0.036 and 0.028) |
 | startup | 30 us | 20 us | settling 0 us at tt in both; a settling later than 5 us after the ramp now fails the bench |
