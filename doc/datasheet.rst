@@ -469,7 +469,13 @@ The trim array's rows, on the packet alone (``signoff/orcip_packet.toml``, packe
      - {orcip_packet.trim_range_high|slow|3}
      - {orcip_packet.trim_range_high|fast|3}
 
-@PACKETSWEEPS@
+``make packet-codes`` runs the packet bench's budgets at each of the 64 trim codes: the
+largest width error is 0.0034, 0.0184 and 0.0133 % (codes 1, 43 and 7) and the largest SUM
+step 53.1, 43.6 and 60.9 mV (code 63) at tt, slow and fast, against 0.1 % and 100 mV. ``make
+packet-mismatch`` runs the trim's bench on 30 mismatch samples of the packet at tt: the
+smallest step stays at 0.455 % or more in every sample (trim_monotonic, 0.25 %), and the
+largest runs from 0.505 to 0.541 % (trim_step, unmet as above). Both ran on the circuit of
+run B (extracted).
 
 Fine code
 =========

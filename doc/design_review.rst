@@ -432,7 +432,10 @@ circuit was simulated. Each finding changed the plan; none eases a limit.
        each bit's weight at every corner, rows trim_step, trim_monotonic, trim_range_low and
        trim_range_high. trim_step is unmet (0.51 % against 0.5 %) and stands in
        signoff/pending: with code 32 as reference, 0.5 % steps and a reach of 16 % below mid
-       hold together only with every weight exact (doc/failures.rst).
+       hold together only with every weight exact (doc/failures.rst). ``make
+       packet-codes`` runs the packet bench's width and SUM budgets at all 64 codes, and
+       ``make packet-mismatch`` the trim's bench on 30 mismatch samples; both are recorded
+       in the README.
    * - R26
      - serious (CI)
      - A trim search over every code would run about 33 whole-core points a corner and

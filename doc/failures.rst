@@ -263,7 +263,7 @@ best figure. It bears little on the gain: half a step of 0.512 % leaves at most 
 27 C, against the 0.625 % of the 8-bit gain row.
 
 Time step too small in whole-core runs at slow and 0 C
------------------------------------------------------
+------------------------------------------------------
 With the packet's small units at 2.47 and 3.575 um, the gain bench's whole-core run at slow,
 0 C, trim 11 stopped at 1.199 us, at the end of the fifth FIRE pulse, with "timestep too
 small" at VCM. The same deck ran through with any one of abstol 1e-10, chgtol 1e-13, gmin
@@ -271,8 +271,13 @@ small" at VCM. The same deck ran through with any one of abstol 1e-10, chgtol 1e
 LSB8; with abstol alone N8 moved by 0.0002 LSB8. With the units at 2.48 and 3.58 um that deck
 ran through, but the model_range bench's run at 4 uA, slow, 0 C stopped at its operating
 point (timestep too small at the initial time point). Only raising the iteration limits
-(itl1 and itl2 500, itl4 50) got it through. signoff/orcip.toml now sets abstol 1e-10 and
-those limits for every bench; both failing decks run through with them.
+(itl1 and itl2 500, itl4 50) got it through. With abstol 1e-10 and those limits, the first
+clean-clone CI run of the 8-bit mode then lost the convert bench at slow: timestep too small
+30.07 us into the conversion, at the same time with trtol 1, 2 or 7. A chgtol of 2e-14, 3e-14
+or 1e-13 (default 1e-14) got it through, each reading 29 as before, and 1e-13 took 282
+CPU-seconds against 394 for the failing run up to its stop; the same chgtol had got the gain
+bench's failing deck through, within 0.0056 LSB8 of a 0.5 ns step. signoff/orcip.toml now
+sets abstol 1e-10, chgtol 1e-13 and those limits for every bench.
 
 Packet width at slow after the redraw
 -------------------------------------

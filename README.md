@@ -131,7 +131,15 @@ packet at tt, slow and fast, measured with VRST at SUM's rest level so that the 
 drops out; the plan allows 2 fC, so fast is 0.19 fC over (a fixed 0.1 % of the packet, which
 the trim takes out with the gain), and it stands in `signoff/pending`. The offset of 3.6 to
 4.6 mV on the top plates adds a fixed 9.6 to 10.2 fC a packet, which the trim takes out as
-well. @PACKETSWEEPS@
+well.
+
+`make packet-codes` runs the packet bench's budgets at each of the 64 trim codes: the
+largest width error is 0.0034, 0.0184 and 0.0133 % (codes 1, 43 and 7) and the largest SUM
+step 53.1, 43.6 and 60.9 mV (code 63) at tt, slow and fast, against 0.1 % and 100 mV. `make
+packet-mismatch` runs the trim's bench on 30 mismatch samples of the packet at tt: the
+smallest step stays at 0.455 % or more in every sample (trim_monotonic, 0.25 %), and the
+largest runs from 0.505 to 0.541 % (trim_step, unmet as above). Both ran on the circuit of
+run B (extracted).
 
 ### Model, logic and flow
 
@@ -337,7 +345,7 @@ runs are fixed-seed runs of 30 samples with the kit's mismatch models.
 | inl, inl8 | no: every packet takes the whole selected array, so unit mismatch scales every packet alike; INL comes from charge that depends on rate | none |
 | offset, offset8 | yes, through the OTA's offset over the sensor's 1 MOhm | ota_offset: 3 sigma of the offset, 30 samples at tt |
 | gain_error, gain_error8 | hardly: the trim at 27 C takes out the array's value; unit mismatch over 50 units is about 0.03 % | packet's own charge_mismatch row, 30 samples at code 32 |
-| trim_step, trim_monotonic | a little: a 10 fF unit's 1 % is 0.005 % of the packet, against 0.25 % between a step and trim_monotonic's bound; trim_step is unmet anyway (signoff/pending) | none |
+| trim_step, trim_monotonic | a little: a 10 fF unit's 1 % is 0.005 % of the packet, against 0.25 % between a step and trim_monotonic's bound; trim_step is unmet anyway (signoff/pending) | `make packet-mismatch`: 30 samples at tt, outside CI (above) |
 | test_current | yes, the mirror units | test_current, 30 samples at every corner |
 | power, stability, startup | no | none |
 | convert | only through offset and gain, held by their rows | none |
