@@ -475,7 +475,7 @@ step 53.1, 43.6 and 60.9 mV (code 63) at tt, slow and fast, against 0.1 % and 10
 packet-mismatch`` runs the trim's bench on 30 mismatch samples of the packet at tt: the
 smallest step stays at 0.455 % or more in every sample (trim_monotonic, 0.25 %), and the
 largest runs from 0.505 to 0.541 % (trim_step, unmet as above). Both ran on the circuit of
-run B (extracted).
+run B (extracted); ``make packet-codes`` ran before the solver's chgtol was raised to 2e-14.
 
 Fine code
 =========

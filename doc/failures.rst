@@ -274,10 +274,13 @@ point (timestep too small at the initial time point). Only raising the iteration
 (itl1 and itl2 500, itl4 50) got it through. With abstol 1e-10 and those limits, the first
 clean-clone CI run of the 8-bit mode then lost the convert bench at slow: timestep too small
 30.07 us into the conversion, at the same time with trtol 1, 2 or 7. A chgtol of 2e-14, 3e-14
-or 1e-13 (default 1e-14) got it through, each reading 29 as before, and 1e-13 took 282
-CPU-seconds against 394 for the failing run up to its stop; the same chgtol had got the gain
-bench's failing deck through, within 0.0056 LSB8 of a 0.5 ns step. signoff/orcip.toml now
-sets abstol 1e-10, chgtol 1e-13 and those limits for every bench.
+or 1e-13 (default 1e-14) got it through, each reading 29 as before; 1e-13 had also got the
+gain bench's failing deck through, within 0.0056 LSB8 of a 0.5 ns step, and took 282
+CPU-seconds against 394 for the failing run up to its stop. The CI run with 1e-13 then lost
+the one-shot bench at fast: timestep too small at the power-up instance's latch 6.7 us into
+its 10 us supply ramp. With 2e-14 and 3e-14 that bench passes at every corner, within 0.03 ns
+of the earlier figures. signoff/orcip.toml now sets abstol 1e-10, chgtol 2e-14 and those
+limits for every bench.
 
 Packet width at slow after the redraw
 -------------------------------------
@@ -294,7 +297,7 @@ Packet switch charge at fast after the redraw
 ---------------------------------------------
 Before the 6-bit trim array the packet's switches put +1.51 fC into SUM a packet at fast. On
 the redrawn packet (``make packet-injection``, with the 6 um late ramp capacitor) they put
-0.70, -0.82 and +2.19 fC at tt, slow and fast, so fast is 0.19 fC over the plan's 2 fC. The
+0.78, -0.87 and +2.21 fC at tt, slow and fast, so fast is 0.21 fC over the plan's 2 fC. The
 charge is a fixed 0.1 % of the packet at every rate, which the trim takes out with the gain,
 so no row moves; its cause in the new layout has not been traced yet, and it stands in
 signoff/pending.
