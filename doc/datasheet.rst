@@ -183,6 +183,14 @@ operation (0.78 V). A zero or slightly reversed input lets OUT rise to the gate,
 keep-alive holds it, so the loop never stalls and a step from zero is counted from the gate.
 In range the gate is closed and only its switch's leakage reaches SUM.
 
+Two sweeps outside CI show the mode on the whole core with the counter acting (extracted
+blocks, commit 774a2c7, whose packet differs from today's only by its late ramp capacitor).
+``make convert8`` converts 4.0 uA at tt with trim 28: both valid 8-bit windows read 128.
+``make step`` holds zero input with a 3 sigma OTA offset current drawn out of SUM and steps
+to 0.5 uA (16 LSB8) at a window start: OUT waits at 0.811 V (slow) and 0.807 V (fast), at
+the gate, and the first full window reads 15 at both MIM corners, within the 1.5 LSB8 that
+the first window after a step from zero may miss by.
+
 Test mode
 =========
 
@@ -475,7 +483,7 @@ step 53.1, 43.6 and 60.9 mV (code 63) at tt, slow and fast, against 0.1 % and 10
 packet-mismatch`` runs the trim's bench on 30 mismatch samples of the packet at tt: the
 smallest step stays at 0.455 % or more in every sample (trim_monotonic, 0.25 %), and the
 largest runs from 0.505 to 0.541 % (trim_step, unmet as above). Both ran on the circuit of
-run B (extracted); ``make packet-codes`` ran before the solver's chgtol was raised to 2e-14.
+run B (extracted); ``make packet-codes`` ran with the solver's abstol at 1e-10, which run B no longer sets.
 
 Fine code
 =========

@@ -274,13 +274,13 @@ point (timestep too small at the initial time point). Only raising the iteration
 (itl1 and itl2 500, itl4 50) got it through. With abstol 1e-10 and those limits, the first
 clean-clone CI run of the 8-bit mode then lost the convert bench at slow: timestep too small
 30.07 us into the conversion, at the same time with trtol 1, 2 or 7. A chgtol of 2e-14, 3e-14
-or 1e-13 (default 1e-14) got it through, each reading 29 as before; 1e-13 had also got the
-gain bench's failing deck through, within 0.0056 LSB8 of a 0.5 ns step, and took 282
-CPU-seconds against 394 for the failing run up to its stop. The CI run with 1e-13 then lost
-the one-shot bench at fast: timestep too small at the power-up instance's latch 6.7 us into
-its 10 us supply ramp. With 2e-14 and 3e-14 that bench passes at every corner, within 0.03 ns
-of the earlier figures. signoff/orcip.toml now sets abstol 1e-10, chgtol 2e-14 and those
-limits for every bench.
+or 1e-13 (default 1e-14) got that deck through, reading 29 as before, but the next CI runs
+lost the one-shot bench's power-up run at fast with chgtol 1e-13, and with 2e-14 the
+model_range bench's core at 4 uA and tt fired once at 8 ns, from a start where OUT was still
+0.1 V above VTH, which put its rate 18 % low. The runs without abstol had none of these
+failures but the operating point above. signoff/orcip.toml now sets only the iteration
+limits beside the project's earlier options; with them the convert bench at slow, the
+one-shot bench and the model_range bench at every corner run through.
 
 Packet width at slow after the redraw
 -------------------------------------
@@ -297,7 +297,7 @@ Packet switch charge at fast after the redraw
 ---------------------------------------------
 Before the 6-bit trim array the packet's switches put +1.51 fC into SUM a packet at fast. On
 the redrawn packet (``make packet-injection``, with the 6 um late ramp capacitor) they put
-0.78, -0.87 and +2.21 fC at tt, slow and fast, so fast is 0.21 fC over the plan's 2 fC. The
+0.77, -0.87 and +2.24 fC at tt, slow and fast, so fast is 0.24 fC over the plan's 2 fC. The
 charge is a fixed 0.1 % of the packet at every rate, which the trim takes out with the gain,
 so no row moves; its cause in the new layout has not been traced yet, and it stands in
 signoff/pending.

@@ -126,11 +126,11 @@ exact. Half a step of 0.512 % leaves at most 0.256 % of gain after the trim, aga
 0.625 % of gain_error8.
 
 `make packet-injection` (benches/packet_injection.sp, the circuit of run B) gives the rest of
-the packet's budgets at the trim code. Its switches put 0.78, -0.87 and +2.21 fC into SUM a
+the packet's budgets at the trim code. Its switches put 0.77, -0.87 and +2.24 fC into SUM a
 packet at tt, slow and fast, measured with VRST at SUM's rest level so that the OTA's offset
-drops out; the plan allows 2 fC, so fast is 0.21 fC over (a fixed 0.1 % of the packet, which
+drops out; the plan allows 2 fC, so fast is 0.24 fC over (a fixed 0.1 % of the packet, which
 the trim takes out with the gain), and it stands in `signoff/pending`. The offset of 3.6 to
-4.6 mV on the top plates adds a fixed 9.4 to 10.0 fC a packet, which the trim takes out as
+4.6 mV on the top plates adds a fixed 9.5 to 10.2 fC a packet, which the trim takes out as
 well.
 
 `make packet-codes` runs the packet bench's budgets at each of the 64 trim codes: the
@@ -139,7 +139,7 @@ step 53.1, 43.6 and 60.9 mV (code 63) at tt, slow and fast, against 0.1 % and 10
 packet-mismatch` runs the trim's bench on 30 mismatch samples of the packet at tt: the
 smallest step stays at 0.455 % or more in every sample (trim_monotonic, 0.25 %), and the
 largest runs from 0.505 to 0.541 % (trim_step, unmet as above). Both ran on the circuit of
-run B (extracted); `make packet-codes` ran before the solver's chgtol was raised to 2e-14.
+run B (extracted); `make packet-codes` ran with the solver's abstol at 1e-10, which run B no longer sets.
 
 ### Model, logic and flow
 
@@ -391,8 +391,8 @@ margin.
 
 The tt runs above are `signoff sim signoff/orcip.toml BENCH --corner tt` against run A
 (`signoff run` on commit 774a2c7); the circuit between them differs only by the packet's late
-ramp capacitor and the solver's abstol and iteration limits (`doc/failures.rst`). Run B then
-also raised the solver's chgtol from 1e-14 to 2e-14, which got a stopped conversion through.
+ramp capacitor and the solver's options (abstol 1e-10 and higher iteration limits then; run B
+keeps the iteration limits alone, `doc/failures.rst`).
 
 The project needs ngspice 45 with its Icarus Verilog bridge (ivlng), Icarus Verilog 13,
 KLayout 0.30, Magic and Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME`
