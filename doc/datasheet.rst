@@ -34,33 +34,33 @@ Summary
      - 8-bit mode: 31.25 nA, 15.625 kS/s
    * - integral nonlinearity
      - <= 0.5 LSB
-     - @W:inl:3@ LSB; 8-bit mode @W:inl8:3@ LSB8
+     - 0.042 LSB; 8-bit mode 0.166 LSB8
    * - offset, before trim
      - <= 0.5 LSB
-     - @W:offset:3@ LSB; 8-bit mode @W:offset8:3@ LSB8
+     - 0.241 LSB; 8-bit mode 0.263 LSB8
    * - gain error at 7.5 uA after the 27 C trim, 0 to 85 C
      - <= 1.5 LSB
-     - @W:gain_error:2@ LSB; 8-bit mode @W:gain_error8:2@ LSB8
+     - 0.35 LSB; 8-bit mode 0.99 LSB8
    * - DNL, model
      - <= 0.5 LSB
-     - @W:dnl:3@ LSB; 8-bit mode @W:dnl8:3@ LSB8
+     - 0.017 LSB; 8-bit mode 0.064 LSB8
    * - missing codes, model
      - none
      - none in either mode
    * - ENOB, model, sine at -0.5 dBFS, the counter's codes
      - >= 5.5 bit (stretch)
-     - @W-:enob:2@ bit, unmet
+     - 5.42 bit, unmet
    * - test current, 3 sigma of mismatch
      - 3.9 to 4.1 uA
-     - @R:test_current:3@ uA
+     - 3.971 to 4.028 uA
    * - power at 7.5 uA, tt, analog core
      - <= 130 uW
-     - {power|tt|1} uW, and @COUNTERUW@ uW for the counter
+     - 97.4 uW, and 4.8 uW for the counter
    * - supply, temperature
      - 1.08 to 1.32 V, 0 to 85 C
      -
 
-Run B is ``bash .ci/run`` on a fresh clone of commit @COMMIT@, which runs ``signoff run`` on
+Run B is ``bash .ci/run`` on a fresh clone of commit 9e8c140, which runs ``signoff run`` on
 every configuration in ``signoff/``, on the whole core with the integrator, comparator,
 one-shot, packet and clamp simulated from their extracted layouts and the bias block from its
 schematic. The model's rows use parameters that the same run measured on those extracted
@@ -221,103 +221,103 @@ corner's parameters and the RTL counter in Icarus.
      - netlist, bench
    * - INL
      - <= 0.5 LSB
-     - {inl|tt|3}
-     - {inl|slow|3}
-     - {inl|fast|3}
+     - 0.035
+     - 0.033
+     - 0.042
      - core, linearity
    * - offset
      - <= 0.5 LSB
-     - {offset|tt|3}
-     - {offset|slow|3}
-     - {offset|fast|3}
+     - 0.219
+     - 0.206
+     - 0.241
      - core, linearity
    * - gain error at 0 / 27 / 85 C
      - <= 1.5 LSB
-     - {gain_error|tt temp=0|2} / {gain_error|tt temp=27|2} / {gain_error|tt temp=85|2}
-     - {gain_error|slow temp=0|2} / {gain_error|slow temp=27|2} / {gain_error|slow temp=85|2}
-     - {gain_error|fast temp=0|2} / {gain_error|fast temp=27|2} / {gain_error|fast temp=85|2}
+     - 0.10 / 0.06 / 0.02
+     - 0.04 / 0.01 / 0.10
+     - 0.35 / 0.31 / 0.24
      - core, gain
    * - trim code chosen at 27 C (N8 at code 32)
      -
-     - @TRIM_TT@
-     - @TRIM_SLOW@
-     - @TRIM_FAST@
+     - 28 (234.82)
+     - 11 (214.27)
+     - 48 (259.75)
      - core, gain
    * - code of the second window at 4.0 uA, trim 32
      - 31 to 33 (tt), 26 to 38
-     - {convert|tt|0}
-     - {convert|slow|0}
-     - {convert|fast|0}
+     - 32
+     - 29
+     - 34
      - core and counter, convert
    * - DNL
      - <= 0.5 LSB
-     - {dnl|tt|3}
-     - {dnl|slow|3}
-     - {dnl|fast|3}
+     - 0.017
+     - 0.017
+     - 0.017
      - model, model
    * - missing codes
      - 0
-     - {missing_codes|tt|0}
-     - {missing_codes|slow|0}
-     - {missing_codes|fast|0}
+     - 0
+     - 0
+     - 0
      - model, model
    * - model's pulse rate against the core's at 7.5 uA
      - <= 1 %
-     - {model_agreement|tt|3}
-     - {model_agreement|slow|3}
-     - {model_agreement|fast|3}
+     - 0.022
+     - 0.014
+     - 0.029
      - model and core, model
    * - ENOB from the counter's codes (stretch)
      - >= 5.5 bit
-     - {enob|tt|2}
-     - {enob|slow|2}
-     - {enob|fast|2}
+     - 5.45
+     - 5.42
+     - 5.43
      - model, model
    * - test current, 30 samples, mean +- 3 sigma
      - 3.9 to 4.1 uA
-     - {test_current|tt, 3sigma of 30 samples|3}
-     - {test_current|slow, 3sigma of 30 samples|3}
-     - {test_current|fast, 3sigma of 30 samples|3}
+     - 3.971 to 4.025
+     - 3.972 to 4.028
+     - 3.971 to 4.020
      - bias and integrator, testcurrent
    * - power at 7.5 uA
      - <= 130 uW
-     - {power|tt|1}
+     - 97.4
      -
      -
      - core, power
    * - loop phase margin, packet fired and at rest
      - >= 60 deg
-     - {stability|tt|1}
-     - {stability|slow|1}
-     - {stability|fast|1}
+     - 75.8 to 76.2
+     - 79.3 to 87.5
+     - 68.6 to 70.1
      - core blocks, stability
    * - settling after a 10 us supply ramp
      - <= 10 us
-     - {startup|tt|0}
-     - {startup|slow|0}
-     - {startup|fast|0}
+     - 0
+     - 0
+     - 0
      - core, startup
    * - logic bench failures, reset test unknown outputs
      - 0, 0
-     - {logic_bench|tt|0}, {logic_reset|tt|0}
+     - 0, 0
      -
      -
      - RTL, logic
    * - counter slack setup / hold, slow and fast
      - >= 0 ns
-     - {flow_setup_slow|tt|2} / {flow_hold_slow|tt|3} (slow), {flow_setup_fast|tt|2} / {flow_hold_fast|tt|3} (fast)
+     - 13.83 / 0.321 (slow), 14.39 / 0.108 (fast)
      -
      -
      - routed counter, flow
    * - counter route violations
      - 0
-     - {flow_violations|tt|0}
+     - 0
      -
      -
      - routed counter, flow
 
 A settling time of 0 means the period was within 1 % before the supply ramp ended. The
-counter's power is @COUNTERUW@ uW at the typical corner with the activity of a conversion at
+counter's power is 4.8 uW at the typical corner with the activity of a conversion at
 7.5 uA, simulated on its routed netlist (flow bench).
 
 The 8-bit mode's figures, the project's own rows, in LSB8 (31.25 nA):
@@ -334,33 +334,33 @@ The 8-bit mode's figures, the project's own rows, in LSB8 (31.25 nA):
      - netlist, bench
    * - INL
      - <= 0.5 LSB8
-     - {inl8|tt|3}
-     - {inl8|slow|3}
-     - {inl8|fast|3}
+     - 0.141
+     - 0.134
+     - 0.166
      - core, linearity
    * - offset
      - <= 0.5 LSB8
-     - {offset8|tt|3}
-     - {offset8|slow|3}
-     - {offset8|fast|3}
+     - 0.220
+     - 0.209
+     - 0.263
      - core, linearity
    * - gain error at 0 / 27 / 85 C
      - <= 1.5 LSB8
-     - {gain_error8|tt temp=0|2} / {gain_error8|tt temp=27|2} / {gain_error8|tt temp=85|2}
-     - {gain_error8|slow temp=0|2} / {gain_error8|slow temp=27|2} / {gain_error8|slow temp=85|2}
-     - {gain_error8|fast temp=0|2} / {gain_error8|fast temp=27|2} / {gain_error8|fast temp=85|2}
+     - 0.26 / 0.41 / 0.71
+     - 0.47 / 0.63 / 0.99
+     - 0.65 / 0.52 / 0.25
      - core, gain
    * - DNL, 16 windows a code
      - <= 0.5 LSB8
-     - {dnl8|tt|3}
-     - {dnl8|slow|3}
-     - {dnl8|fast|3}
+     - 0.064
+     - 0.064
+     - 0.064
      - model, model
    * - missing codes
      - 0
-     - {missing_codes8|tt|0}
-     - {missing_codes8|slow|0}
-     - {missing_codes8|fast|0}
+     - 0
+     - 0
+     - 0
      - model, model
 
 The same run holds the blocks' budgets at every corner:
@@ -376,72 +376,72 @@ The same run holds the blocks' budgets at every corner:
      - fast
    * - model's rate against the core's at 0.5, 2 and 4 uA, share of the tolerance
      - <= 1
-     - {model_range|tt|3}
-     - {model_range|slow|3}
-     - {model_range|fast|3}
+     - 0.768
+     - 0.699
+     - 0.899
    * - clamp switch's gate at 8.0 uA
      - <= 0.1 V
-     - {clamp_open|tt|3}
-     - {clamp_open|slow|3}
-     - {clamp_open|fast|3}
+     - 0.025
+     - 0.019
+     - 0.033
    * - packet charge at Tp against 0.8 Tp
      - <= 0.1 %
-     - {packet_width|tt|3}
-     - {packet_width|slow|3}
-     - {packet_width|fast|3}
+     - 0.003
+     - 0.017
+     - 0.010
    * - SUM's excursion during a packet
      - <= 100 mV
-     - {packet_sum_step|tt|1}
-     - {packet_sum_step|slow|1}
-     - {packet_sum_step|fast|1}
+     - 53.1
+     - 43.6
+     - 60.9
    * - one-shot pulse Tp
      - 110 to 170 ns
-     - {oneshot_tp|tt|1}
-     - {oneshot_tp|slow|1}
-     - {oneshot_tp|fast|1}
+     - 136.2
+     - 136.7
+     - 134.9
    * - one-shot rearm time
      - 15 to 30 ns
-     - {oneshot_trearm|tt|1}
-     - {oneshot_trearm|slow|1}
-     - {oneshot_trearm|fast|1}
+     - 24.1
+     - 27.3
+     - 22.3
    * - pulse spacing at the fastest retrigger
      - >= 125 ns
-     - {oneshot_spacing|tt|1}
-     - {oneshot_spacing|slow|1}
-     - {oneshot_spacing|fast|1}
+     - 160.4
+     - 164.0
+     - 157.2
    * - comparator delay on a 1 V/us ramp
      - <= 25 ns
-     - {comparator_delay|tt|1}
-     - {comparator_delay|slow|1}
-     - {comparator_delay|fast|1}
+     - 18.8
+     - 19.5
+     - 18.4
    * - test current leakage with TESTEN low
      - <= 2 nA
-     - {itest_leakage|tt|4}
-     - {itest_leakage|slow|4}
-     - {itest_leakage|fast|4}
+     - 0.0017
+     - 0.0002
+     - 0.0518
    * - keep-alive into SUM, 6-bit mode
      - 10.8 to 30 nA
-     - {keepalive|tt|1}
-     - {keepalive|slow|1}
-     - {keepalive|fast|1}
+     - 20.9
+     - 19.6
+     - 22.5
    * - keep-alive switch leakage, 8-bit mode, OUT in its band
      - <= 1 nA
-     - {keepalive_switch_leakage|tt|4}
-     - {keepalive_switch_leakage|slow|4}
-     - {keepalive_switch_leakage|fast|4}
+     - 0.0004
+     - 0.0005
+     - 0.0025
    * - keep-alive gate on OUT, 8-bit mode
      - 0.79 to 0.88 V
-     - {keepalive_gate|tt|3}
-     - {keepalive_gate|slow|3}
-     - {keepalive_gate|fast|3}
+     - 0.810
+     - 0.810
+     - 0.810
    * - keep-alive above the gate, 8-bit mode
      - 10.8 to 30 nA
-     - {keepalive8|tt|1}
-     - {keepalive8|slow|1}
-     - {keepalive8|fast|1}
+     - 20.9
+     - 19.6
+     - 22.5
    * - OTA offset, 30 samples, mean +- 3 sigma
      - -10 to 10 mV
-     - {ota_offset|tt, 3sigma of 30 samples|2}
+     - -3.65 to 3.96
      -
      -
 
@@ -458,24 +458,24 @@ The trim array's rows, on the packet alone (``signoff/orcip_packet.toml``, packe
      - fast
    * - largest step between neighbouring codes, % of code 32's charge
      - <= 0.5 % (unmet)
-     - {orcip_packet.trim_step|tt|4}
-     - {orcip_packet.trim_step|slow|4}
-     - {orcip_packet.trim_step|fast|4}
+     - 0.5066
+     - 0.5090
+     - 0.5144
    * - smallest step
      - >= 0.25 %
-     - {orcip_packet.trim_monotonic|tt|4}
-     - {orcip_packet.trim_monotonic|slow|4}
-     - {orcip_packet.trim_monotonic|fast|4}
+     - 0.4786
+     - 0.4885
+     - 0.4582
    * - code 0 against code 32
      - <= -16 %
-     - {orcip_packet.trim_range_low|tt|3}
-     - {orcip_packet.trim_range_low|slow|3}
-     - {orcip_packet.trim_range_low|fast|3}
+     - -16.055
+     - -16.063
+     - -16.046
    * - code 63 against code 32
      - >= 15 %
-     - {orcip_packet.trim_range_high|tt|3}
-     - {orcip_packet.trim_range_high|slow|3}
-     - {orcip_packet.trim_range_high|fast|3}
+     - 15.582
+     - 15.573
+     - 15.596
 
 ``make packet-codes`` runs the packet bench's budgets at each of the 64 trim codes: the
 largest width error is 0.0034, 0.0184 and 0.0133 % (codes 1, 43 and 7) and the largest SUM
@@ -497,7 +497,7 @@ The digital side must then give, for every window end, the CLK cycle of the last
 before it and of the first after it (a time stamp of 250 ns resolution, counted in the CLK
 domain). The counter does not give them yet. The model bench computes that fine code from
 the model's FIRE times rounded down to the CLK period and prints it as a project figure,
-enob_fine_pulse_times (@ENOBFINE@ bits at tt, slow and fast in run B), which is not a row and
+enob_fine_pulse_times (6.26, 6.29 and 6.22 bits at tt, slow and fast in run B), which is not a row and
 not what the IP gives out today.
 
 Curves
@@ -549,7 +549,7 @@ Drawn blocks
 ============
 
 The integrator, comparator, one-shot, packet and clamp are drawn (``layout/``), each with its
-own configuration of kind analog that ends in @BLOCKVERDICTS@ in run B: drc, lvs, extraction
+own configuration of kind analog that ends in SIGNOFF PASS, except the packet's, which ends in SIGNOFF OPEN with its trim_step row pending, in run B: drc, lvs, extraction
 (capacitance) and rows on the block alone, extracted. The bias block is simulated from its
 schematic.
 
@@ -562,32 +562,32 @@ schematic.
      - wiring
      - rows on the extracted block alone (tt / slow / fast, or 30 samples at tt)
    * - integrator
-     - @F:orcip_integrator.area_um2:0@ um2
-     - @F:orcip_integrator.wiring_fF:0@ fF
-     - GBW >= 27 MHz: {orcip_integrator.gbw|tt|1} / {orcip_integrator.gbw|slow|1} / {orcip_integrator.gbw|fast|1} MHz
+     - 14651 um2
+     - 440 fF
+     - GBW >= 27 MHz: 32.9 / 35.7 / 28.5 MHz
    * - comparator
-     - @F:orcip_comparator.area_um2:0@ um2
-     - @F:orcip_comparator.wiring_fF:0@ fF
-     - delay <= 25 ns: {orcip_comparator.delay|tt|1} / {orcip_comparator.delay|slow|1} / {orcip_comparator.delay|fast|1} ns;
-       30 samples @R:orcip_comparator.delay_mismatch:1@ ns; offset, mean +- 3 sigma of 30
-       samples, {orcip_comparator.offset|tt, 3sigma of 30 samples|1} mV
+     - 587 um2
+     - 34 fF
+     - delay <= 25 ns: 19.8 / 20.3 / 19.7 ns;
+       30 samples 18.6 to 21.1 ns; offset, mean +- 3 sigma of 30
+       samples, -7.9 to 9.5 mV
    * - one-shot
-     - @F:orcip_oneshot.area_um2:0@ um2
-     - @F:orcip_oneshot.wiring_fF:0@ fF
-     - Tp 110 to 170 ns: {orcip_oneshot.oneshot_tp|tt|1} / {orcip_oneshot.oneshot_tp|slow|1} / {orcip_oneshot.oneshot_tp|fast|1} ns;
-       30 samples Tp @R:orcip_oneshot.tp_mismatch:1@ ns, Trearm @R:orcip_oneshot.trearm_mismatch:1@ ns
+     - 941 um2
+     - 98 fF
+     - Tp 110 to 170 ns: 136.2 / 136.7 / 134.9 ns;
+       30 samples Tp 130.4 to 144.4 ns, Trearm 22.9 to 25.1 ns
    * - packet
-     - @F:orcip_packet.area_um2:0@ um2
-     - @F:orcip_packet.wiring_fF:0@ fF
-     - charge at code 32, 1.76 to 2.24 pC: {orcip_packet.packet_charge|tt|3} / {orcip_packet.packet_charge|slow|3} / {orcip_packet.packet_charge|fast|3} pC;
-       30 samples @R:orcip_packet.charge_mismatch:4@ pC; the trim's rows in the results
+     - 49491 um2
+     - 1148 fF
+     - charge at code 32, 1.76 to 2.24 pC: 2.036 / 2.229 / 1.842 pC;
+       30 samples 2.0348 to 2.0366 pC; the trim's rows in the results
    * - clamp
-     - @F:orcip_clamp.area_um2:0@ um2
-     - @F:orcip_clamp.wiring_fF:0@ fF
-     - OUT's recovery towards SUM in a 15 ns gap >= 50 %: {orcip_clamp.switch_recovery|tt|2} / {orcip_clamp.switch_recovery|slow|1} / {orcip_clamp.switch_recovery|fast|2} %;
-       TRIG delay <= 2.5 ns: {orcip_clamp.trig_delay|tt|2} / {orcip_clamp.trig_delay|slow|2} / {orcip_clamp.trig_delay|fast|2} ns
+     - 466 um2
+     - 63 fF
+     - OUT's recovery towards SUM in a 15 ns gap >= 50 %: 99.96 / 67.6 / 99.97 %;
+       TRIG delay <= 2.5 ns: 0.64 / 1.02 / 0.44 ns
    * - counter
-     - @DIE@ die
+     - 197.5 x 197.5 um die
      - routed
      - see the results
 
@@ -604,7 +604,7 @@ Open items
 ==========
 
 ``signoff/pending`` holds one row, the packet's trim_step: its largest step between
-neighbouring trim codes is @R:orcip_packet.trim_step:4@ % of code 32's charge against 0.5 %.
+neighbouring trim codes is 0.5066 to 0.5144 % of code 32's charge against 0.5 %.
 With code 32 as the reference and code 0 at least 16 % below it, the 32 steps below code 32
 add up to at least 16 %, so the largest is at least 0.5016 % and reaches 0.5 % only with
 every weight exact (three attempts in ``doc/failures.rst``). It leaves at most 0.26 % of gain

@@ -443,8 +443,9 @@ circuit was simulated. Each finding changed the plan; none eases a limit.
      - The search stays on the code computed from the mid code's rate and its neighbours at
        27 C and reuses it at 0 and 85 C; convert8 is a make target with its result
        recorded.
-     - ``.ci/run``'s printed CPU time; ``make convert8`` recorded in the README. The
-       added runs took CI to about 202 CPU-minutes, so the gain, model, linearity, startup
+     - ``.ci/run``'s printed CPU time (143 CPU-minutes on a fresh clone of 9e8c140);
+       ``make convert8`` recorded in the README. The
+       added runs took CI to about 206 CPU-minutes, so the gain, model, linearity, startup
        and packet benches' records were shortened where runs show that no figure moves by
        more than a tenth of its margin (README, "Getting started").
    * - R27

@@ -297,7 +297,7 @@ Packet switch charge at fast after the redraw
 ---------------------------------------------
 Before the 6-bit trim array the packet's switches put +1.51 fC into SUM a packet at fast. On
 the redrawn packet (``make packet-injection``, with the 6 um late ramp capacitor) they put
-0.77, -0.87 and +2.24 fC at tt, slow and fast, so fast is 0.24 fC over the plan's 2 fC. The
+0.70, -0.82 and +2.19 fC at tt, slow and fast, so fast is 0.19 fC over the plan's 2 fC. The
 charge is a fixed 0.1 % of the packet at every rate, which the trim takes out with the gain,
 so no row moves; its cause in the new layout has not been traced yet, and it stands in
 signoff/pending.

@@ -46,91 +46,91 @@ below VTH, so that an input above full scale cannot leave charge on Cf to be cou
 
 ## Results
 
-The figures below come from run B: `bash .ci/run` on a fresh clone of commit @COMMIT@
-(@DATE@) with an empty HOME, which runs `signoff run` on every configuration in `signoff/`.
+The figures below come from run B: `bash .ci/run` on a fresh clone of commit 9e8c140
+(2026-12-25) with an empty HOME, which runs `signoff run` on every configuration in `signoff/`.
 The integrator, comparator, one-shot, packet and overload clamp are simulated from Magic's
 netlists of their drawn layouts (capacitance extracted, fingers merged) and the bias block
 from its schematic. The model's rows use the parameters that the same run measured on those
-extracted blocks. Each cell gives the worst figure at that corner. @VERDICTS@
+extracted blocks. Each cell gives the worst figure at that corner. `signoff/orcip.toml` ends in `SIGNOFF PASS`, and `signoff/pending` holds two items, the packet's trim_step row and the packet switches' charge at fast (below).
 `doc/datasheet.rst` has the pins, the operation and the curves.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| inl | <= 0.5 LSB | {inl|tt|3} | {inl|slow|3} | {inl|fast|3} | linearity |
-| offset | <= 0.5 LSB | {offset|tt|3} | {offset|slow|3} | {offset|fast|3} | linearity |
-| gain_error at 0 / 27 / 85 C | <= 1.5 LSB | {gain_error|tt temp=0|2} / {gain_error|tt temp=27|2} / {gain_error|tt temp=85|2} | {gain_error|slow temp=0|2} / {gain_error|slow temp=27|2} / {gain_error|slow temp=85|2} | {gain_error|fast temp=0|2} / {gain_error|fast temp=27|2} / {gain_error|fast temp=85|2} | gain |
-| test_current, mean +- 3 sigma of 30 samples | 3.9 to 4.1 uA | {test_current|tt, 3sigma of 30 samples|3} | {test_current|slow, 3sigma of 30 samples|3} | {test_current|fast, 3sigma of 30 samples|3} | testcurrent |
-| dnl, model | <= 0.5 LSB | {dnl|tt|3} | {dnl|slow|3} | {dnl|fast|3} | model |
-| missing_codes, model | 0 | {missing_codes|tt|0} | {missing_codes|slow|0} | {missing_codes|fast|0} | model |
-| model_agreement, rate at 7.5 uA against the core | <= 1 % | {model_agreement|tt|3} | {model_agreement|slow|3} | {model_agreement|fast|3} | model |
-| enob (stretch), the counter's codes of the model's sine | >= 5.5 bit | {enob|tt|2} | {enob|slow|2} | {enob|fast|2} | model |
-| power at 7.5 uA | <= 130 uW | {power|tt|1} | | | power |
-| convert_tt, code of the second window at 4.0 uA, mid trim | 31 to 33 | {convert_tt|tt|0} | | | convert |
-| convert, untrimmed (mid trim) | 26 to 38 | {convert|tt|0} | {convert|slow|0} | {convert|fast|0} | convert |
-| stability, phase margin, packet fired and at rest | >= 60 deg | {stability|tt|1} | {stability|slow|1} | {stability|fast|1} | stability |
-| startup, settling after the supply ramp (0: settled before the ramp ended) | <= 10 us | {startup|tt|0} | {startup|slow|0} | {startup|fast|0} | startup |
-| logic_bench failures, logic_reset unknown outputs | 0, 0 | {logic_bench|tt|0}, {logic_reset|tt|0} | | | logic |
-| flow: setup / hold slack at slow, at fast | >= 0 ns | {flow_setup_slow|tt|2} / {flow_hold_slow|tt|3}, {flow_setup_fast|tt|2} / {flow_hold_fast|tt|3} | | | flow |
-| flow: route violations | 0 | {flow_violations|tt|0} | | | flow |
+| inl | <= 0.5 LSB | 0.035 | 0.033 | 0.042 | linearity |
+| offset | <= 0.5 LSB | 0.219 | 0.206 | 0.241 | linearity |
+| gain_error at 0 / 27 / 85 C | <= 1.5 LSB | 0.10 / 0.06 / 0.02 | 0.04 / 0.01 / 0.10 | 0.35 / 0.31 / 0.24 | gain |
+| test_current, mean +- 3 sigma of 30 samples | 3.9 to 4.1 uA | 3.971 to 4.025 | 3.972 to 4.028 | 3.971 to 4.020 | testcurrent |
+| dnl, model | <= 0.5 LSB | 0.017 | 0.017 | 0.017 | model |
+| missing_codes, model | 0 | 0 | 0 | 0 | model |
+| model_agreement, rate at 7.5 uA against the core | <= 1 % | 0.022 | 0.014 | 0.029 | model |
+| enob (stretch), the counter's codes of the model's sine | >= 5.5 bit | 5.45 | 5.42 | 5.43 | model |
+| power at 7.5 uA | <= 130 uW | 97.4 | | | power |
+| convert_tt, code of the second window at 4.0 uA, mid trim | 31 to 33 | 32 | | | convert |
+| convert, untrimmed (mid trim) | 26 to 38 | 32 | 29 | 34 | convert |
+| stability, phase margin, packet fired and at rest | >= 60 deg | 75.8 to 76.2 | 79.3 to 87.5 | 68.6 to 70.1 | stability |
+| startup, settling after the supply ramp (0: settled before the ramp ended) | <= 10 us | 0 | 0 | 0 | startup |
+| logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic |
+| flow: setup / hold slack at slow, at fast | >= 0 ns | 13.83 / 0.321, 14.39 / 0.108 | | | flow |
+| flow: route violations | 0 | 0 | | | flow |
 
 The enob row is a stretch row and gates nothing; the count alone gives 5.4 bits (see the
 model below). The fine code interpolated from the model's pulse times, a project figure and
-not a row, gives @ENOBFINE@ bits at tt, slow and fast in the same run.
+not a row, gives 6.26, 6.29 and 6.22 bits at tt, slow and fast in the same run.
 
 The 8-bit mode's rows are the project's own, in `signoff/orcip.toml`, from the same benches
 as their 6-bit rows, in LSB8 (31.25 nA) with the same figure in 6-bit LSB beside it:
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| inl8 | <= 0.5 LSB8 | {inl8|tt|3} | {inl8|slow|3} | {inl8|fast|3} | linearity |
-| offset8 | <= 0.5 LSB8 | {offset8|tt|3} | {offset8|slow|3} | {offset8|fast|3} | linearity |
-| gain_error8 at 0 / 27 / 85 C | <= 1.5 LSB8 | {gain_error8|tt temp=0|2} / {gain_error8|tt temp=27|2} / {gain_error8|tt temp=85|2} | {gain_error8|slow temp=0|2} / {gain_error8|slow temp=27|2} / {gain_error8|slow temp=85|2} | {gain_error8|fast temp=0|2} / {gain_error8|fast temp=27|2} / {gain_error8|fast temp=85|2} | gain |
-| dnl8, model, 16 windows a code | <= 0.5 LSB8 | {dnl8|tt|3} | {dnl8|slow|3} | {dnl8|fast|3} | model |
-| missing_codes8, model | 0 | {missing_codes8|tt|0} | {missing_codes8|slow|0} | {missing_codes8|fast|0} | model |
+| inl8 | <= 0.5 LSB8 | 0.141 | 0.134 | 0.166 | linearity |
+| offset8 | <= 0.5 LSB8 | 0.220 | 0.209 | 0.263 | linearity |
+| gain_error8 at 0 / 27 / 85 C | <= 1.5 LSB8 | 0.26 / 0.41 / 0.71 | 0.47 / 0.63 / 0.99 | 0.65 / 0.52 / 0.25 | gain |
+| dnl8, model, 16 windows a code | <= 0.5 LSB8 | 0.064 | 0.064 | 0.064 | model |
+| missing_codes8, model | 0 | 0 | 0 | 0 | model |
 
-@LSBTABLE@
+In 6-bit LSB the same figures are a quarter of these: the worst inl8 is 0.042 LSB, offset8 0.066 LSB, gain_error8 0.248 LSB and dnl8 0.016 LSB; the benches print both.
 
 The other project rows hold the plan's block budgets, the model across the range and the
 clamp at full scale, at every corner in the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| model_range, the model's rate against the core's at 0.5, 2 and 4 uA | <= 1 (0.5 % or 0.02 LSB) | {model_range|tt|3} | {model_range|slow|3} | {model_range|fast|3} |
-| clamp_open, the clamp switch's gate at 8.0 uA | <= 0.1 V | {clamp_open|tt|3} | {clamp_open|slow|3} | {clamp_open|fast|3} |
-| packet_width, charge at Tp against 0.8 Tp, code 63 and the trim code | <= 0.1 % | {packet_width|tt|3} | {packet_width|slow|3} | {packet_width|fast|3} |
-| packet_sum_step, SUM excursion, code 63 and the trim code | <= 100 mV | {packet_sum_step|tt|1} | {packet_sum_step|slow|1} | {packet_sum_step|fast|1} |
-| oneshot_tp | 110 to 170 ns | {oneshot_tp|tt|1} | {oneshot_tp|slow|1} | {oneshot_tp|fast|1} |
-| oneshot_trearm | 15 to 30 ns | {oneshot_trearm|tt|1} | {oneshot_trearm|slow|1} | {oneshot_trearm|fast|1} |
-| oneshot_spacing | >= 125 ns | {oneshot_spacing|tt|1} | {oneshot_spacing|slow|1} | {oneshot_spacing|fast|1} |
-| comparator_delay, 1 V/us ramp, loaded as in the core | <= 25 ns | {comparator_delay|tt|1} | {comparator_delay|slow|1} | {comparator_delay|fast|1} |
-| itest_leakage, test mode off | <= 2 nA | {itest_leakage|tt|4} | {itest_leakage|slow|4} | {itest_leakage|fast|4} |
-| keepalive, 6-bit mode | 10.8 to 30 nA | {keepalive|tt|1} | {keepalive|slow|1} | {keepalive|fast|1} |
-| keepalive_switch_leakage, 8-bit mode, OUT in its band | <= 1 nA | {keepalive_switch_leakage|tt|4} | {keepalive_switch_leakage|slow|4} | {keepalive_switch_leakage|fast|4} |
-| keepalive_gate, 8-bit mode, on OUT | 0.79 to 0.88 V | {keepalive_gate|tt|3} | {keepalive_gate|slow|3} | {keepalive_gate|fast|3} |
-| keepalive8, 8-bit mode, OUT above the gate | 10.8 to 30 nA | {keepalive8|tt|1} | {keepalive8|slow|1} | {keepalive8|fast|1} |
-| ota_offset, mean +- 3 sigma of 30 samples at tt | -10 to 10 mV | {ota_offset|tt, 3sigma of 30 samples|2} | | |
+| model_range, the model's rate against the core's at 0.5, 2 and 4 uA | <= 1 (0.5 % or 0.02 LSB) | 0.768 | 0.699 | 0.899 |
+| clamp_open, the clamp switch's gate at 8.0 uA | <= 0.1 V | 0.025 | 0.019 | 0.033 |
+| packet_width, charge at Tp against 0.8 Tp, code 63 and the trim code | <= 0.1 % | 0.003 | 0.017 | 0.010 |
+| packet_sum_step, SUM excursion, code 63 and the trim code | <= 100 mV | 53.1 | 43.6 | 60.9 |
+| oneshot_tp | 110 to 170 ns | 136.2 | 136.7 | 134.9 |
+| oneshot_trearm | 15 to 30 ns | 24.1 | 27.3 | 22.3 |
+| oneshot_spacing | >= 125 ns | 160.4 | 164.0 | 157.2 |
+| comparator_delay, 1 V/us ramp, loaded as in the core | <= 25 ns | 18.8 | 19.5 | 18.4 |
+| itest_leakage, test mode off | <= 2 nA | 0.0017 | 0.0002 | 0.0518 |
+| keepalive, 6-bit mode | 10.8 to 30 nA | 20.9 | 19.6 | 22.5 |
+| keepalive_switch_leakage, 8-bit mode, OUT in its band | <= 1 nA | 0.0004 | 0.0005 | 0.0025 |
+| keepalive_gate, 8-bit mode, on OUT | 0.79 to 0.88 V | 0.810 | 0.810 | 0.810 |
+| keepalive8, 8-bit mode, OUT above the gate | 10.8 to 30 nA | 20.9 | 19.6 | 22.5 |
+| ota_offset, mean +- 3 sigma of 30 samples at tt | -10 to 10 mV | -3.65 to 3.96 | | |
 
 The trim's own rows, on the packet alone (`signoff/orcip_packet.toml`, bench packet_codes):
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| trim_step, largest step between neighbouring codes, % of code 32's charge | <= 0.5 % | {orcip_packet.trim_step|tt|4} | {orcip_packet.trim_step|slow|4} | {orcip_packet.trim_step|fast|4} |
-| trim_monotonic, smallest step | >= 0.25 % | {orcip_packet.trim_monotonic|tt|4} | {orcip_packet.trim_monotonic|slow|4} | {orcip_packet.trim_monotonic|fast|4} |
-| trim_range_low, code 0 against code 32 | <= -16 % | {orcip_packet.trim_range_low|tt|3} | {orcip_packet.trim_range_low|slow|3} | {orcip_packet.trim_range_low|fast|3} |
-| trim_range_high, code 63 against code 32 | >= 15 % | {orcip_packet.trim_range_high|tt|3} | {orcip_packet.trim_range_high|slow|3} | {orcip_packet.trim_range_high|fast|3} |
+| trim_step, largest step between neighbouring codes, % of code 32's charge | <= 0.5 % | 0.5066 | 0.5090 | 0.5144 |
+| trim_monotonic, smallest step | >= 0.25 % | 0.4786 | 0.4885 | 0.4582 |
+| trim_range_low, code 0 against code 32 | <= -16 % | -16.055 | -16.063 | -16.046 |
+| trim_range_high, code 63 against code 32 | >= 15 % | 15.582 | 15.573 | 15.596 |
 
-trim_step is unmet and stands in `signoff/pending` with its three attempts
-(`doc/failures.rst`): with code 32 as the reference, code 0 lies 16 % or more below it over
+trim_step is unmet and stands in `signoff/pending` with its three attempts (`doc/attempts`,
+`doc/failures.rst`): with code 32 as the reference, code 0 lies 16 % or more below it over
 32 steps, so the largest step is at least 0.5016 % and reaches 0.5 % only with every weight
 exact. Half a step of 0.512 % leaves at most 0.256 % of gain after the trim, against the
 0.625 % of gain_error8.
 
 `make packet-injection` (benches/packet_injection.sp, the circuit of run B) gives the rest of
-the packet's budgets at the trim code. Its switches put 0.77, -0.87 and +2.24 fC into SUM a
+the packet's budgets at the trim code. Its switches put 0.70, -0.82 and +2.19 fC into SUM a
 packet at tt, slow and fast, measured with VRST at SUM's rest level so that the OTA's offset
-drops out; the plan allows 2 fC, so fast is 0.24 fC over (a fixed 0.1 % of the packet, which
+drops out; the plan allows 2 fC, so fast is 0.19 fC over (a fixed 0.1 % of the packet, which
 the trim takes out with the gain), and it stands in `signoff/pending`. The offset of 3.6 to
-4.6 mV on the top plates adds a fixed 9.5 to 10.2 fC a packet, which the trim takes out as
+4.6 mV on the top plates adds a fixed 9.6 to 10.2 fC a packet, which the trim takes out as
 well.
 
 `make packet-codes` runs the packet bench's budgets at each of the 64 trim codes: the
@@ -183,7 +183,7 @@ section of the timing reports (slew, capacitance and fanout violators, unconstra
 endpoints, unannotated nets) and fails on any entry or on a missing section. The counter
 clocks each register only where it can change: the upper Gray bits on the pulses that carry
 into them, the synchronisers at the two edges before a window end, and the window's results
-at its end. It draws XXCOUNTERUW uW at the typical corner with the activity of a conversion at
+at its end. It draws 4.8 uW at the typical corner with the activity of a conversion at
 7.5 uA, simulated on its routed netlist (run B). Its routed layout, from the flow bench's
 run in run B:
 
@@ -212,15 +212,15 @@ extraction (capacitance only) and rows on the block alone, on its extracted netl
 `signoff/orcip.toml` simulates the extracted netlist of each of them. `layout/rules.py`
 measures LU.b part by part and the wide-line spacings on every drawn block in CI.
 
-The blocks' own configurations end in @BLOCKVERDICTS@ in run B:
+The blocks' own configurations end in SIGNOFF PASS, except the packet's, which ends in SIGNOFF OPEN with its trim_step row pending, in run B:
 
 | block | area | wiring | rows on the extracted block alone (tt / slow / fast, or 30 samples at tt) |
 |---|---|---|---|
-| integrator | @F:orcip_integrator.area_um2:0@ um2 | @F:orcip_integrator.wiring_fF:0@ fF | GBW >= 27 MHz: {orcip_integrator.gbw|tt|1} / {orcip_integrator.gbw|slow|1} / {orcip_integrator.gbw|fast|1} MHz |
-| comparator | @F:orcip_comparator.area_um2:0@ um2 | @F:orcip_comparator.wiring_fF:0@ fF | delay from its trip point <= 25 ns: {orcip_comparator.delay|tt|1} / {orcip_comparator.delay|slow|1} / {orcip_comparator.delay|fast|1} ns; 30 samples @R:orcip_comparator.delay_mismatch:1@ ns; offset, mean +- 3 sigma, {orcip_comparator.offset|tt, 3sigma of 30 samples|1} mV (within +-15) |
-| one-shot | @F:orcip_oneshot.area_um2:0@ um2 | @F:orcip_oneshot.wiring_fF:0@ fF | Tp 110 to 170 ns: {orcip_oneshot.oneshot_tp|tt|1} / {orcip_oneshot.oneshot_tp|slow|1} / {orcip_oneshot.oneshot_tp|fast|1} ns; 30 samples Tp @R:orcip_oneshot.tp_mismatch:1@ ns, Trearm @R:orcip_oneshot.trearm_mismatch:1@ ns |
-| packet | @F:orcip_packet.area_um2:0@ um2 | @F:orcip_packet.wiring_fF:0@ fF | charge at code 32, 1.76 to 2.24 pC: {orcip_packet.packet_charge|tt|3} / {orcip_packet.packet_charge|slow|3} / {orcip_packet.packet_charge|fast|3} pC; 30 samples @R:orcip_packet.charge_mismatch:4@ pC; the trim's rows above |
-| clamp | @F:orcip_clamp.area_um2:0@ um2 | @F:orcip_clamp.wiring_fF:0@ fF | OUT's recovery towards SUM in a 15 ns rearm gap >= 50 %: {orcip_clamp.switch_recovery|tt|2} / {orcip_clamp.switch_recovery|slow|1} / {orcip_clamp.switch_recovery|fast|2} %; TRIG after IN <= 2.5 ns: {orcip_clamp.trig_delay|tt|2} / {orcip_clamp.trig_delay|slow|2} / {orcip_clamp.trig_delay|fast|2} ns |
+| integrator | 14651 um2 | 440 fF | GBW >= 27 MHz: 32.9 / 35.7 / 28.5 MHz |
+| comparator | 587 um2 | 34 fF | delay from its trip point <= 25 ns: 19.8 / 20.3 / 19.7 ns; 30 samples 18.6 to 21.1 ns; offset, mean +- 3 sigma, -7.9 to 9.5 mV (within +-15) |
+| one-shot | 941 um2 | 98 fF | Tp 110 to 170 ns: 136.2 / 136.7 / 134.9 ns; 30 samples Tp 130.4 to 144.4 ns, Trearm 22.9 to 25.1 ns |
+| packet | 49491 um2 | 1148 fF | charge at code 32, 1.76 to 2.24 pC: 2.036 / 2.229 / 1.842 pC; 30 samples 2.0348 to 2.0366 pC; the trim's rows above |
+| clamp | 466 um2 | 63 fF | OUT's recovery towards SUM in a 15 ns rearm gap >= 50 %: 99.96 / 67.6 / 99.97 %; TRIG after IN <= 2.5 ns: 0.64 / 1.02 / 0.44 ns |
 
 The clamp's recovery row follows from the overload: if the switch takes back a share f of
 OUT's distance below SUM in each gap, OUT's dip settles at 1/f times what one cycle leaves,
@@ -245,7 +245,7 @@ run while the clamp was drawn, before commit d74db5e) read 99.96 / 67.67 / 99.97
 
 The one-shot's ramp capacitor is sized for its drawn wiring, so its schematic alone runs 8 %
 short. The comparator's configuration also holds the planted layout fault. The packet's charge
-at slow ({orcip_packet.packet_charge|slow|3} pC, with wcs capacitors) is under the row's top
+at slow (2.229 pC, with wcs capacitors) is under the row's top
 by less than 0.5 %; Magic's extraction adds about 0.4 fF a unit between the plates.
 
 | | |
@@ -371,13 +371,13 @@ make check     # what CI runs: the tests, the layout rules, then signoff run on 
 
 `make convert` takes about 9 minutes of one core. `bash .ci/run` installs the Python packages
 it uses, builds the counter and the five layouts, calls `make check`, and prints the wall and
-CPU time of each stage. In run B, on a fresh clone with an empty HOME, it took @CIWALL@ minutes
-on 8 cores and @CICPU@ CPU-minutes in all, as it printed.
+CPU time of each stage. In run B, on a fresh clone with an empty HOME, it took 26 minutes
+on 8 cores and 143 CPU-minutes in all, as it printed.
 
 CI must stay within 150 CPU-minutes. The 8-bit mode's runs (the gain search in 8-bit mode,
-the 8-bit ramp, model_range, clamp_open and the trim's own bench) took the whole run to 202
-CPU-minutes (`signoff run` of `signoff/orcip.toml` on commit 774a2c7: 187, with the five
-blocks' own configurations about 15 more), so the records below were shortened. Each was
+the 8-bit ramp, model_range, clamp_open and the trim's own bench) took the whole run to about
+206 CPU-minutes (`signoff run` of `signoff/orcip.toml` on commit 774a2c7: 187, and 19 for the
+five blocks' own configurations), so the records below were shortened. Each was
 checked against the runs named beside it, and no figure moved by more than a tenth of its
 margin.
 
@@ -501,8 +501,11 @@ it.
 
 ## Documents
 
-- `doc/datasheet.rst`: pins, operation, test mode, results per corner, curves and noise.
-- `doc/design_review.rst`: the reviews of the plan, of the first cut and of the three changes
-  since, their findings and the runs that cover them.
+- `doc/datasheet.rst`: pins, operation in both modes, test mode, results per corner, curves
+  and noise.
+- `doc/design_review.rst`: the reviews of the plan, of the first cut, of the changes since, of
+  the built converter (R18 to R24) and of the 8-bit plan (R25 to R29), their findings and the
+  runs that cover them.
 - `doc/crossings.rst`: each block's shortest bench at the crossings of the ranges.
 - `doc/failures.rst`: design failures met so far, their causes and fixes.
+- `doc/attempts/`: the three recorded attempts at the unmet trim_step row.
