@@ -40,49 +40,36 @@ def save(figure, path):
     print(f"wrote {path}")
 
 
-def transfer(run, out):
-    codes = figures.read_numbers(os.path.join(run, "ramp", "codes.txt"), int)
-    windows = model_bench.RAMP_WINDOWS
+# (ramp folder, windows, codes, LSB name, title, file) of each mode's transfer curve
+TRANSFERS = {
+    6: ("ramp", model_bench.RAMP_WINDOWS, 64, "LSB", "ideal, 125 nA a code",
+        "model, slow ramp, 64 windows a code", "transfer.png"),
+    8: ("ramp8", model_bench.RAMP8_WINDOWS, 256, "LSB8", "ideal, 31.25 nA a code",
+        "model, 8-bit mode, slow ramp, 16 windows a code", "transfer8.png"),
+}
+
+
+def transfer(run, out, bits):
+    folder, windows, size, lsb, ideal, title, name = TRANSFERS[bits]
+    codes = figures.read_numbers(os.path.join(run, folder, "codes.txt"), int)
     # valid code j counts window j + 1 of the ramp (the first window after reset gives none)
     current_ua = [8.0 * (j + 1.5) / windows for j in range(len(codes))]
-    worst, widths = figures.dnl(codes)
+    worst, widths = figures.dnl(codes, size)
     figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
     left.plot(current_ua, codes, drawstyle="steps-post", linewidth=0.8)
-    left.plot([0, 8], [0, 64], "--", linewidth=0.6, color="grey", label="ideal, 125 nA a code")
+    left.plot([0, 8], [0, size], "--", linewidth=0.6, color="grey", label=ideal)
     left.set_xlabel("input current (uA)")
     left.set_ylabel("code")
-    left.set_title("model, slow ramp, 64 windows a code")
-    left.legend(loc="upper left", fontsize=8)
-    left.grid(alpha=0.3)
-    right.bar(range(1, 63), widths, width=0.8)
-    right.set_xlabel("code")
-    right.set_ylabel("DNL (LSB)")
-    right.set_title(f"DNL, worst {worst:.3f} LSB")
-    right.set_ylim(-0.5, 0.5)
-    right.grid(alpha=0.3)
-    save(figure, os.path.join(out, "transfer.png"))
-
-
-def transfer8(run, out):
-    codes = figures.read_numbers(os.path.join(run, "ramp8", "codes.txt"), int)
-    windows = model_bench.RAMP8_WINDOWS
-    current_ua = [8.0 * (j + 1.5) / windows for j in range(len(codes))]
-    worst, widths = figures.dnl(codes, 256)
-    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
-    left.plot(current_ua, codes, drawstyle="steps-post", linewidth=0.8)
-    left.plot([0, 8], [0, 256], "--", linewidth=0.6, color="grey", label="ideal, 31.25 nA a code")
-    left.set_xlabel("input current (uA)")
-    left.set_ylabel("code")
-    left.set_title("model, 8-bit mode, slow ramp, 16 windows a code")
+    left.set_title(title)
     left.legend(loc="upper left", fontsize=8)
     left.grid(alpha=0.3)
     right.bar(range(1, 1 + len(widths)), widths, width=0.8)
     right.set_xlabel("code")
-    right.set_ylabel("DNL (LSB8)")
-    right.set_title(f"DNL, worst {worst:.3f} LSB8")
+    right.set_ylabel(f"DNL ({lsb})")
+    right.set_title(f"DNL, worst {worst:.3f} {lsb}")
     right.set_ylim(-0.5, 0.5)
     right.grid(alpha=0.3)
-    save(figure, os.path.join(out, "transfer8.png"))
+    save(figure, os.path.join(out, name))
 
 
 def rate(run, vdd, out):
@@ -161,8 +148,8 @@ def main(argv):
     corner = argv[3] if len(argv) == 4 else "tt"
     os.makedirs(out, exist_ok=True)
     model_run = os.path.join(run, "model", corner)
-    transfer(model_run, out)
-    transfer8(model_run, out)
+    transfer(model_run, out, 6)
+    transfer(model_run, out, 8)
     packet(model_run, out)
     spectrum(model_run, out)
     rate(os.path.join(run, "linearity", corner), {"tt": 1.2, "slow": 1.08, "fast": 1.32}[corner], out)
