@@ -541,9 +541,11 @@ noise of this clocked circuit is only an estimate, from ``.noise`` of the integr
 packet idle, the bias block, the comparator's load and the sensor's 1 MOhm and 2 pF, at its
 operating point between pulses (``make noise``, ``benches/noise.sp``, at tt on commit
 7e05f53). The input-referred current noise is 720 fA/rtHz at 1 kHz and 78 pA rms from 1 Hz to
-31.25 kHz, 0.0006 LSB: far below the quantisation. It leaves out the comparator's decision
-noise, the one-shot's jitter and the packet's kT/C noise, which reach the count only through
-the timing of the pulses.
+31.25 kHz, 0.0006 LSB: far below the quantisation. These figures are an upper bound: the
+bench holds OUT with a 1 MOhm DC path across Cf, which the core does not have, and below about
+20 kHz, where 1 MOhm is below the impedance of Cf's 8 pF, that path doubles the OTA's share.
+The estimate leaves out the comparator's decision noise, the one-shot's jitter and the packet's
+kT/C noise, which reach the count only through the timing of the pulses.
 
 Drawn blocks
 ============
@@ -603,12 +605,14 @@ schematic.
 Open items
 ==========
 
-``signoff/pending`` holds one row, the packet's trim_step: its largest step between
-neighbouring trim codes is 0.5066 to 0.5144 % of code 32's charge against 0.5 %.
+``signoff/pending`` holds two items. The first is the packet's trim_step row: its largest
+step between neighbouring trim codes is 0.5066 to 0.5144 % of code 32's charge against 0.5 %.
 With code 32 as the reference and code 0 at least 16 % below it, the 32 steps below code 32
 add up to at least 16 %, so the largest is at least 0.5016 % and reaches 0.5 % only with
 every weight exact (three attempts in ``doc/failures.rst``). It leaves at most 0.26 % of gain
-after the trim, inside gain_error8.
+after the trim, inside gain_error8. The second is the packet switches' charge into SUM, +2.19 fC
+a packet at fast (``make packet-injection``) against the plan's 2 fC: a fixed 0.1 % of the
+packet that the trim takes out with the gain, so no row moves.
 
 The enob stretch row is unmet from the counter's codes; the fine code needs the pulse time
 stamps described above, which the counter does not give yet. The bias block is not drawn, and

@@ -401,8 +401,9 @@ KLayout 0.30, Magic and Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts in
 `signoff/orcip.limits.toml`, holds every figure to the specification, and runs drc, lvs and
 extraction on the drawn blocks. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. A row not met or not built stands in `signoff/pending` with its reason, which
-turns the verdict into `SIGNOFF OPEN`; CI prints that list. It holds one row now, the packet's
-trim_step (see the results).
+turns the verdict into `SIGNOFF OPEN`; CI prints that list. It holds two items now (see the
+results): the packet's trim_step row, 0.5144 % at fast against 0.5 %, and the packet switches'
+charge into SUM, +2.19 fC a packet at fast against the plan's 2 fC.
 
 Sweeps that CI does not run are make targets on `sweeps/orcip_sweeps.toml`, which includes
 `signoff/orcip.toml` and adds their corners and benches: `make crossings`, `make step`,
