@@ -611,8 +611,8 @@ With code 32 as the reference and code 0 at least 16 % below it, the 32 steps be
 add up to at least 16 %, so the largest is at least 0.5016 % and reaches 0.5 % only with
 every weight exact (three attempts in ``doc/failures.rst``). It leaves at most 0.26 % of gain
 after the trim, inside gain_error8. The second is the packet switches' charge into SUM, +2.19 fC
-a packet at fast (``make packet-injection``) against the plan's 2 fC: a fixed 0.1 % of the
-packet that the trim takes out with the gain, so no row moves.
+a packet at fast (``make packet-injection``, the circuit of run B) against the plan's 2 fC: a
+fixed 0.1 % of the packet that the trim takes out with the gain, so no row moves.
 
 The enob stretch row is unmet from the counter's codes; the fine code needs the pulse time
 stamps described above, which the counter does not give yet. The bias block is not drawn, and
